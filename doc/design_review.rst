@@ -1,0 +1,112 @@
+Design review
+=============
+
+Before any design work, the plan of the front end went through three independent reviews. Each
+finding below came with a failing case, worked with short ngspice runs on the kit models or with
+hand calculations. The table keeps the case, how much it matters, what
+we changed and which test or run now covers it. A finding whose part is not built yet names the part
+that will carry its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Switches onto 1 pF hold capacitors from emitters of 3.2 kΩ and 26 kΩ gave +1.7 to +6.6 mV of
+       sampled error against the 0.15 mV row, because the switch charge returns unequally.
+     - Blocks a binding row
+     - Equal emitter decoupling capacitors (about 5 pF), hold capacitors of about 2.5 pF, and a
+       turn-off order in which the boost capacitor leaves the emitter after the gate is off.
+     - Not built yet. The boot switch part brings the review decks as self-test cases of the track
+       bench, and the whole front end runs the track bench at all 27 points.
+   * - DR-2
+     - The same deck read 3.8 mV at reltol 1e-3 and 5.0 mV converged, so the verdict depended on
+       the simulator tolerance.
+     - Blocks two binding rows
+     - The configuration sets reltol=1e-5 in ``[spice] options`` (signoff/magpie.toml). Every
+       transient that measures a sampled voltage sets its own maximum step.
+     - The reltol setting is in place now. The convergence case (halving the step moves the figure
+       by less than a tenth of the limit) comes with the first sampled bench, in the boot switch part.
+   * - DR-3
+     - A mismatch budget of σ = 0.62 °C against 0.667 °C fails a fixed set of 40 seeds about one
+       run in three, and left out the PNP BF and the switch path.
+     - Fails CI runs at random
+     - Design to σ ≤ 0.5 °C with every part budgeted, mirror units of about 72 to 81 µm².
+     - Not built yet. The mirror part runs 200 or more samples on the schematic and records σ in
+       doc/; ``make mc400`` follows with the front end.
+   * - DR-4
+     - Every ngspice process spends 7 to 9 s loading the library, and separate benches summed to
+       about 26 minutes before faults.
+     - CI over 60 minutes
+     - Rows share runs of one track bench, transients of at most two periods started by ``.ic``,
+       linearity at five temperatures in one process, one thread per run.
+     - CI is timed under ``taskset -c 0,1`` by every part that adds a bench, in doc/ci_time.rst.
+       The array's own DC bench sweeps its five temperatures in one process.
+   * - DR-5
+     - Two or three sampled values per noise run scatter by about 41 %, against a 20 % tolerance of
+       the noise prediction.
+     - Stretch row unusable
+     - One noise run at tt, 100 °C and 2.5 V with at least 50 samples.
+     - Not built yet. The noise study shows two runs with different trnoise seeds within 10 %.
+   * - DR-6
+     - ``magpie views`` writing to the committed paths regenerates them before signoff, so a stale
+       committed view never fails.
+     - Stale views pass CI
+     - The tool writes every view under build/views/, signoff reads them there, and ``[[rebuilt]]``
+       compares the committed copies of the netlists, LEF and sized descriptions with the fresh ones.
+     - The planted fault ``committed_view_edited`` (tests/faults/committed_view_edited.patch) is a
+       hand edit of the committed netlist and must fail rebuilt. It is caught in every signoff run.
+   * - DR-7
+     - Every PNP unit carries its own closed collector ring, so a per-device ring check passes with
+       the array's outer ring removed.
+     - Fault not caught
+     - checks/guard_rings.py works per group, and a ring inside the group's own footprint does not
+       count.
+     - The self-test case of nine units with their own collector rings and no outer ring must print
+       "guard ring missing" (tests/guard_rings/test_guard_rings.py), and the planted fault
+       ``guard_ring_removed`` is caught by the check in every signoff run.
+   * - DR-8
+     - With single-plate capacitors a cut MiM spacing constant leaves the GDS unchanged, and
+       separate capacitors spaced by capm.2a break capm.2b.
+     - Fault not caught
+     - Capacitors are drawn as unit plates on one bottom plate at exactly capm.2a, with capm.2b as a
+       constant of its own.
+     - Not built yet. The MiM generator brings a unit test of the drawn gap and the
+       ``mim_spacing_cut`` fault run.
+   * - DR-9
+     - Every planned patch changes Rust source or a sized description, and without a build step the
+       copy's views stay clean.
+     - Faults not caught
+     - Every ``[[fault]]`` has ``build = "make views"``, which rebuilds the tool and the views in
+       the copy.
+     - The faults check of every signoff run. The three faults in place now
+       (``guard_ring_removed``, ``pnp_four_units_lvs``, ``committed_view_edited``) all use it.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised the case below. Nothing was simulated for
+it, and its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The transmission-gate sampler is compared with ngspice on Ron alone. Its bench has one channel
+       and one hold capacitor, so a wrong prediction of its sampled ΔVEB or noise would pass unseen.
+     - Acceptance test not run
+     - A bench with two sampler instances on the emitters of the PNP pair, with predicted and
+       simulated ΔVEB and noise compared at stated tolerances.
+     - Not built yet. It stays on signoff/pending under ``predict:dveb``, ``predict:noise`` and
+       ``unbuilt:tg_sampler`` until the TG sampler part brings that bench.

@@ -1,0 +1,282 @@
+use super::rules::GRID;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Li,
+    Mcon,
+    Met1,
+    Via1,
+    Met2,
+    Via2,
+    Met3,
+    Nsdm,
+    Psdm,
+    Hvi,
+    PnpMarker,
+    Boundary,
+}
+
+impl Layer {
+    /// GDS layer and datatype of the drawing purpose.
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Hvi => (75, 20),
+            Layer::PnpMarker => (82, 44),
+            Layer::Boundary => (235, 4),
+        }
+    }
+
+    /// Label and pin datatypes of a routing layer.
+    pub fn label_gds(self) -> Option<(i16, i16, i16)> {
+        match self {
+            Layer::Li => Some((67, 5, 16)),
+            Layer::Met1 => Some((68, 5, 16)),
+            Layer::Met2 => Some((69, 5, 16)),
+            Layer::Met3 => Some((70, 5, 16)),
+            _ => None,
+        }
+    }
+
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            _ => None,
+        }
+    }
+}
+
+/// Rectangle in integer nanometres, x0 < x1 and y0 < y1.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        assert!(x0 < x1 && y0 < y1, "empty rectangle {x0} {y0} {x1} {y1}");
+        Rect { x0, y0, x1, y1 }
+    }
+
+    /// Square of half-side `half` about (x, y).
+    pub fn centred(x: i64, y: i64, half_width: i64, half_height: i64) -> Rect {
+        Rect::new(x - half_width, y - half_height, x + half_width, y + half_height)
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn grow(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
+
+    pub fn shift(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
+    }
+
+    pub fn contains(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+
+    pub fn centre(&self) -> (i64, i64) {
+        ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+    }
+
+    pub fn on_grid(&self) -> bool {
+        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
+    }
+
+    /// The four sides of a closed ring of width `width` whose outside is `self`.
+    /// Top and bottom run the full length, so the corners are drawn once.
+    pub fn ring(&self, width: i64) -> [Rect; 4] {
+        [
+            Rect::new(self.x0, self.y0, self.x1, self.y0 + width),
+            Rect::new(self.x0, self.y1 - width, self.x1, self.y1),
+            Rect::new(self.x0, self.y0 + width, self.x0 + width, self.y1 - width),
+            Rect::new(self.x1 - width, self.y0 + width, self.x1, self.y1 - width),
+        ]
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Label {
+    pub text: String,
+    pub layer: Layer,
+    pub rect: Rect, // the pin shape, drawn on the layer's pin purpose
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub cell: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub labels: Vec<Label>,
+    pub instances: Vec<Instance>,
+}
+
+impl Cell {
+    pub fn new(name: impl Into<String>) -> Cell {
+        Cell { name: name.into(), ..Default::default() }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
+        assert!(rect.on_grid(), "{layer:?} {rect:?} is off the grid");
+        self.shapes.push((layer, rect));
+    }
+
+    pub fn add_all(&mut self, layer: Layer, rects: impl IntoIterator<Item = Rect>) {
+        for rect in rects {
+            self.add(layer, rect);
+        }
+    }
+
+    pub fn label(&mut self, text: &str, layer: Layer, rect: Rect) {
+        assert!(layer.label_gds().is_some(), "{layer:?} takes no label");
+        assert!(rect.on_grid(), "label {text} is off the grid");
+        assert!(
+            self.shapes.iter().any(|(l, r)| *l == layer && r.contains(rect.x0, rect.y0) && r.contains(rect.x1, rect.y1)),
+            "label {text} is not on drawn {layer:?}"
+        );
+        self.labels.push(Label { text: text.into(), layer, rect });
+    }
+
+    pub fn place(&mut self, cell: &str, x: i64, y: i64) {
+        assert!(x % GRID == 0 && y % GRID == 0, "{cell} placed off the grid");
+        self.instances.push(Instance { cell: cell.into(), x, y });
+    }
+}
+
+/// Cells of one block, children before parents, the top cell last.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Library {
+    pub cells: Vec<Cell>,
+}
+
+impl Library {
+    pub fn top(&self) -> &Cell {
+        self.cells.last().expect("library has a top cell")
+    }
+
+    pub fn cell(&self, name: &str) -> Option<&Cell> {
+        self.cells.iter().find(|cell| cell.name == name)
+    }
+
+    /// Every shape of `cell` and below, moved into the cell's own frame.
+    pub fn flatten(&self, cell: &Cell) -> Vec<(Layer, Rect)> {
+        let mut shapes = cell.shapes.clone();
+        for instance in &cell.instances {
+            let child = self.cell(&instance.cell).expect("placed cell exists");
+            shapes.extend(self.flatten(child).into_iter().map(|(layer, rect)| (layer, rect.shift(instance.x, instance.y))));
+        }
+        shapes
+    }
+
+    pub fn bounding_box(&self, cell: &Cell) -> Rect {
+        let shapes = self.flatten(cell);
+        let mut boxes = shapes.iter().map(|(_, rect)| *rect);
+        let first = boxes.next().expect("cell has shapes");
+        boxes.fold(first, |sum, rect| sum.union(&rect))
+    }
+}
+
+/// Positions of contacts of side `size` and space `space` that fit in `area`
+/// with `enclosure` all round, centred on the grid.
+pub fn contact_array(area: Rect, size: i64, space: i64, enclosure: i64) -> Vec<Rect> {
+    let pitch = size + space;
+    let count = |length: i64| ((length - 2 * enclosure + space) / pitch).max(0);
+    let columns = count(area.width());
+    let rows = count(area.height());
+    let start = |from: i64, length: i64, n: i64| {
+        let used = n * pitch - space;
+        snap_down(from + (length - used) / 2)
+    };
+    let x_start = start(area.x0, area.width(), columns);
+    let y_start = start(area.y0, area.height(), rows);
+    let mut contacts = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            let x = x_start + column * pitch;
+            let y = y_start + row * pitch;
+            contacts.push(Rect::new(x, y, x + size, y + size));
+        }
+    }
+    contacts
+}
+
+pub fn snap_down(value: i64) -> i64 {
+    value.div_euclid(GRID) * GRID
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ring_sides_close_and_do_not_overlap() {
+        let sides = Rect::new(0, 0, 1000, 800).ring(100);
+        let area: i64 = sides.iter().map(|r| r.width() * r.height()).sum();
+        assert_eq!(area, 1000 * 800 - 800 * 600);
+    }
+
+    #[test]
+    fn contact_array_keeps_its_enclosure() {
+        let area = Rect::new(0, 0, 1000, 505);
+        let contacts = contact_array(area, 170, 170, 80);
+        assert_eq!(contacts.len(), 2);
+        for contact in &contacts {
+            assert!(contact.x0 - area.x0 >= 80 && area.x1 - contact.x1 >= 80);
+            assert!(contact.y0 - area.y0 >= 80 && area.y1 - contact.y1 >= 80);
+            assert!(contact.on_grid());
+        }
+        assert!(contacts[1].x0 - contacts[0].x1 >= 170);
+    }
+
+    #[test]
+    fn contact_array_too_small_is_empty() {
+        assert!(contact_array(Rect::new(0, 0, 300, 300), 170, 170, 80).is_empty());
+    }
+}

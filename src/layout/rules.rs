@@ -1,0 +1,83 @@
+// SKY130 periphery rules in nm, named after the rule tables
+
+pub const GRID: i64 = 5; // manufacturing grid
+
+// WELLS
+pub const NWELL_WIDTH: i64 = 840; // nwell.1
+pub const NWELL_SPACE: i64 = 1270; // nwell.2a
+
+// DIFFUSION AND TAP
+pub const DIFF_WIDTH: i64 = 150; // difftap.1
+pub const DIFF_SPACE: i64 = 270; // difftap.3
+pub const NWELL_ENCLOSE_PDIFF: i64 = 180; // difftap.8
+pub const NWELL_ENCLOSE_NTAP: i64 = 180; // difftap.10
+pub const PTAP_SPACE_NWELL: i64 = 130; // difftap.11
+
+// IMPLANTS
+pub const IMPLANT_ENCLOSE_DIFF: i64 = 125; // psd.5a, nsd.5a
+pub const IMPLANT_ENCLOSE_TAP: i64 = 125; // psd.5b, nsd.5b
+pub const IMPLANT_WIDTH: i64 = 380; // psd.1, nsd.1
+
+// LOCAL INTERCONNECT CONTACT
+pub const LICON_SIZE: i64 = 170; // licon.1
+pub const LICON_SPACE: i64 = 170; // licon.2
+pub const DIFF_ENCLOSE_LICON: i64 = 60; // licon.5c, applied on every side
+pub const TAP_ENCLOSE_LICON: i64 = 120; // licon.7, applied on every side
+
+// LOCAL INTERCONNECT
+pub const LI_WIDTH: i64 = 170; // li.1
+pub const LI_SPACE: i64 = 170; // li.3
+pub const LI_ENCLOSE_LICON: i64 = 80; // li.5, applied on every side
+
+// METAL 1 CONTACT
+pub const MCON_SIZE: i64 = 170; // ct.1
+pub const MCON_SPACE: i64 = 190; // ct.2
+pub const MET1_ENCLOSE_MCON: i64 = 60; // m1.5, applied on every side
+
+// METAL 1
+pub const MET1_WIDTH: i64 = 140; // m1.1
+pub const MET1_SPACE: i64 = 140; // m1.2
+pub const MET1_WIDE: i64 = 3000; // m1.3ab, width above which the wide space applies
+pub const MET1_WIDE_SPACE: i64 = 280; // m1.3ab
+
+// VIA 1
+pub const VIA1_SIZE: i64 = 150; // via.1a
+pub const VIA1_SPACE: i64 = 170; // via.2
+pub const MET1_ENCLOSE_VIA1: i64 = 85; // via.5a, applied on every side
+pub const MET2_ENCLOSE_VIA1: i64 = 85; // m2.5, applied on every side
+
+// METAL 2
+pub const MET2_WIDTH: i64 = 140; // m2.1
+pub const MET2_SPACE: i64 = 140; // m2.2
+
+// VIA 2
+pub const VIA2_SIZE: i64 = 200; // via2.1a
+pub const VIA2_SPACE: i64 = 200; // via2.2
+pub const MET2_ENCLOSE_VIA2: i64 = 85; // via2.4a, applied on every side
+pub const MET3_ENCLOSE_VIA2: i64 = 65; // m3.4
+
+// METAL 3
+pub const MET3_WIDTH: i64 = 300; // m3.1
+pub const MET3_SPACE: i64 = 300; // m3.2
+
+/// Narrowest tap ring that still takes a licon with its enclosure.
+pub const TAP_RING_MIN_WIDTH: i64 = LICON_SIZE + 2 * TAP_ENCLOSE_LICON;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rules_lie_on_the_grid() {
+        for value in [
+            NWELL_WIDTH, NWELL_SPACE, DIFF_WIDTH, DIFF_SPACE, NWELL_ENCLOSE_PDIFF, NWELL_ENCLOSE_NTAP,
+            PTAP_SPACE_NWELL, IMPLANT_ENCLOSE_DIFF, IMPLANT_ENCLOSE_TAP, IMPLANT_WIDTH, LICON_SIZE,
+            LICON_SPACE, DIFF_ENCLOSE_LICON, TAP_ENCLOSE_LICON, LI_WIDTH, LI_SPACE, LI_ENCLOSE_LICON,
+            MCON_SIZE, MCON_SPACE, MET1_ENCLOSE_MCON, MET1_WIDTH, MET1_SPACE, MET1_WIDE, MET1_WIDE_SPACE, VIA1_SIZE, VIA1_SPACE,
+            MET1_ENCLOSE_VIA1, MET2_ENCLOSE_VIA1, MET2_WIDTH, MET2_SPACE, VIA2_SIZE, VIA2_SPACE,
+            MET2_ENCLOSE_VIA2, MET3_ENCLOSE_VIA2, MET3_WIDTH, MET3_SPACE,
+        ] {
+            assert_eq!(value % GRID, 0, "{value}");
+        }
+    }
+}

@@ -1,0 +1,6 @@
+pub mod description;
+pub mod layout;
+pub mod netlist;
+pub mod physics;
+pub mod sizing;
+pub mod views;

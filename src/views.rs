@@ -1,0 +1,204 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use lef21::{
+    LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint,
+    LefPort, LefShape,
+};
+use rust_decimal::Decimal;
+
+use crate::layout::geometry::Library;
+use crate::layout::{Layer, Rect};
+
+// FILE WRITING
+/// Writes through a temporary name, so a failed run leaves no half-written view.
+pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
+    let folder = path.parent().unwrap_or(Path::new("."));
+    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let name = path.file_name().context("view path has no file name")?.to_string_lossy();
+    let temporary = folder.join(format!(".{name}.partial"));
+    fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, path).with_context(|| format!("cannot rename to {}", path.display()))?;
+    Ok(())
+}
+
+pub struct ViewPaths {
+    pub spice: PathBuf,
+    pub gds: PathBuf,
+    pub lef: PathBuf,
+}
+
+impl ViewPaths {
+    pub fn new(out: &Path, cell: &str) -> ViewPaths {
+        ViewPaths {
+            spice: out.join("cells").join(format!("{cell}.spice")),
+            gds: out.join("gds").join(format!("{cell}.gds")),
+            lef: out.join("lef").join(format!("{cell}.lef")),
+        }
+    }
+}
+
+// GDS
+fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
+    let points = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: points.iter().map(|(x, y)| GdsPoint::new(*x as i32, *y as i32)).collect(),
+        ..Default::default()
+    })
+}
+
+/// GDS in nm database units; the dates stay at their default so the file is reproducible.
+pub fn gds(library: &Library) -> Result<Vec<u8>> {
+    let mut gds = GdsLibrary::new(library.top().name.clone());
+    gds.units = GdsUnits::new(1e-3, 1e-9);
+    for cell in &library.cells {
+        let mut structure = GdsStruct::new(cell.name.clone());
+        for (layer, rect) in &cell.shapes {
+            structure.elems.push(boundary(layer.gds(), rect));
+        }
+        for label in &cell.labels {
+            let (number, text_type, pin_type) = label.layer.label_gds().expect("label layer");
+            structure.elems.push(boundary((number, pin_type), &label.rect));
+            let (x, y) = label.rect.centre();
+            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.text.clone(),
+                layer: number,
+                texttype: text_type,
+                xy: GdsPoint::new(x as i32, y as i32),
+                ..Default::default()
+            }));
+        }
+        for instance in &cell.instances {
+            structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: instance.cell.clone(),
+                xy: GdsPoint::new(instance.x as i32, instance.y as i32),
+                ..Default::default()
+            }));
+        }
+        gds.structs.push(structure);
+    }
+    let mut bytes = Vec::new();
+    gds.write(&mut bytes).map_err(|error| anyhow::anyhow!("GDS write failed: {error:?}"))?;
+    Ok(bytes)
+}
+
+// LEF
+fn micrometres(nanometres: i64) -> Decimal {
+    Decimal::new(nanometres, 3)
+}
+
+fn lef_rect(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(micrometres(rect.x0), micrometres(rect.y0)),
+        LefPoint::new(micrometres(rect.x1), micrometres(rect.y1)),
+    ))
+}
+
+fn layer_geometry(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: layer.lef_name().expect("routing layer").into(),
+        geometries: rects.iter().map(lef_rect).collect(),
+        vias: Vec::new(),
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    }
+}
+
+/// Abstract of a block: every label becomes a pin, every routing layer is obstructed over the block.
+pub fn lef(library: &Library, ground: &[&str], power: &[&str]) -> Result<String> {
+    let top = library.top();
+    let bounds = library.bounding_box(top);
+    assert_eq!((bounds.x0, bounds.y0), (0, 0), "block must start at the origin");
+
+    let mut pins: BTreeMap<&str, Vec<(Layer, Rect)>> = BTreeMap::new();
+    for label in &top.labels {
+        pins.entry(label.text.as_str()).or_default().push((label.layer, label.rect));
+    }
+    let mut block = LefMacro::new(top.name.clone());
+    block.class = Some(LefMacroClass::Block { tp: None });
+    block.origin = Some(LefPoint::new(micrometres(0), micrometres(0)));
+    block.size = Some((micrometres(bounds.width()), micrometres(bounds.height())));
+    for (name, shapes) in &pins {
+        let mut layers: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
+        for (layer, rect) in shapes {
+            layers.entry(*layer).or_default().push(*rect);
+        }
+        let mut pin = LefPin::default();
+        pin.name = name.to_string();
+        pin.direction = Some(LefPinDirection::Inout);
+        pin.use_ = if ground.contains(name) {
+            Some(LefPinUse::Ground)
+        } else if power.contains(name) {
+            Some(LefPinUse::Power)
+        } else {
+            Some(LefPinUse::Signal)
+        };
+        pin.ports = vec![LefPort {
+            class: None,
+            layers: layers.iter().map(|(layer, rects)| layer_geometry(*layer, rects)).collect(),
+        }];
+        block.pins.push(pin);
+    }
+
+    let mut used: Vec<Layer> = library.flatten(top).iter().map(|(layer, _)| *layer).filter(|l| l.lef_name().is_some()).collect();
+    used.sort();
+    used.dedup();
+    block.obs = used.iter().map(|layer| layer_geometry(*layer, &[bounds])).collect();
+
+    let mut lef = LefLibrary::new();
+    lef.version = Some(Decimal::new(58, 1));
+    lef.macros.push(block);
+    lef.to_string().map_err(|error| anyhow::anyhow!("LEF write failed: {error:?}"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::Cell;
+
+    fn small() -> Library {
+        let mut cell = Cell::new("small");
+        cell.add(Layer::Met1, Rect::new(0, 0, 1000, 500));
+        cell.label("A", Layer::Met1, Rect::new(0, 0, 200, 200));
+        Library { cells: vec![cell] }
+    }
+
+    #[test]
+    fn gds_reads_back() {
+        let bytes = gds(&small()).unwrap();
+        let library = GdsLibrary::from_bytes(bytes).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        assert_eq!(library.structs[0].elems.len(), 3);
+        assert!((library.units.db_unit() - 1e-9).abs() < 1e-15);
+    }
+
+    #[test]
+    fn gds_is_reproducible() {
+        assert_eq!(gds(&small()).unwrap(), gds(&small()).unwrap());
+    }
+
+    #[test]
+    fn lef_has_size_pin_and_obstruction() {
+        let text = lef(&small(), &[], &[]).unwrap();
+        assert!(text.contains("SIZE 1.000 BY 0.500"), "{text}");
+        assert!(text.contains("PIN A"));
+        assert!(text.contains("OBS"));
+        assert!(text.contains("RECT 0.000 0.000 0.200 0.200"), "{text}");
+    }
+
+    #[test]
+    fn atomic_write_leaves_no_partial_file() {
+        let folder = std::env::temp_dir().join(format!("magpie-views-{}", std::process::id()));
+        let path = folder.join("view.txt");
+        write_atomic(&path, b"text").unwrap();
+        assert_eq!(fs::read(&path).unwrap(), b"text");
+        assert!(!folder.join(".view.txt.partial").exists());
+        fs::remove_dir_all(folder).unwrap();
+    }
+}

@@ -1,0 +1,2 @@
+[block
+name = "magpie_frontend"

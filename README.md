@@ -1,0 +1,108 @@
+# magpie-sizer
+
+magpie-sizer sizes, draws and signs off the sampling front end of a primary temperature sensor on SKY130. Two substrate PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40) sit in a 3x3 common-centroid array, Q1 one unit at the centre and Q2 the eight around it. Biased at 8:1, they run at a current density ratio of N = 64, so ΔVEB = VT·ln(64), which follows the front end of "A Primary-Auxiliary Temperature Sensing Scheme for Multiple Hotspots in System-on-a-Chips" (Section III-A). The ΔVEB pair is later sampled by bootstrapped switches onto MiM hold capacitors at 100 kS/s, from a supply of 2.5 to 3.6 V.
+
+The Rust tool `magpie` reads one typed description of a block (designs/frontend.toml), sizes it, and writes its SPICE netlist, GDS and LEF from the sized description. The blocks are signed off by `signoff`.
+
+## Commands
+
+On a fresh machine:
+
+    make            # size, draw the views and run signoff on designs/frontend.toml
+    make test       # every test: cargo, the guard-ring check, the bench self-tests, then signoff
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make views` | builds the tool, writes build/views/frontend.sized.toml and draws every view from the committed designs/frontend.sized.toml |
+| `make commit-views` | sizes afresh, then refreshes the committed copies under designs/, cells/ and lef/ |
+| `make guard-rings` | runs checks/guard_rings.py on every GDS under build/views/gds |
+| `make signoff` | `signoff run signoff/magpie.toml` |
+
+The tool itself:
+
+    magpie size designs/frontend.toml      # writes build/views/frontend.sized.toml and a sizing report
+    magpie views designs/frontend.sized.toml   # writes build/views/{cells,gds,lef}/CELL.*
+
+A description with an unknown key, a missing value, a zero or negative size, a length off the 5 nm grid, a kit other than sky130 or a ring too narrow for its contacts is refused with one error line and exit status 2, and no file is written. Every view is written through a temporary name, so a failed run leaves nothing half written.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: KLayout and Magic DRC, Magic extraction into netgen LVS, RC extraction, LEF, the benches on the extracted netlists over corners, rebuilt views and planted faults. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fails is on signoff/pending. |
+| Rust (cargo) | the tool, with the crates gds21, lef21, serde, toml, clap, anyhow, thiserror and rust_decimal (the decimal type of lef21) |
+| ngspice, Magic, netgen, KLayout | simulation, extraction and checks, called by signoff and by our tests |
+| `$PYTHON_EXE` | Python with the klayout module, for the guard-ring check |
+| SKY130 PDK | `$PDK_ROOT/sky130A` |
+
+## The PNP array
+
+`magpie_pnp_array` is drawn by our own unit generator from named rule constants (src/layout/rules.rs). Each unit has a 3.4 x 3.4 µm p+ emitter in its n-well base, an n+ base ring and a p+ collector ring, with the PNP marker over the whole unit, so Magic extracts it as sky130_fd_pr__pnp_05v5_W3p40L3p40. Units abut at a pitch of 6.39 µm, which keeps neighbouring bases exactly one n-well space (nwell.2a) apart. A closed, contacted p+ guard ring surrounds the whole array 1 µm outside the units.
+
+| Port | Layer | Description |
+|---|---|---|
+| E1 | met3, top edge | emitter of Q1 (the centre unit) |
+| E2 | met3, bottom edge | emitters of Q2 (the eight outer units), joined by a met2 loop |
+| VSS | met1, left side of the guard ring | bases, collectors and guard ring |
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| Slope of DC ΔVEB, 8 µA and 1 µA, 0 to 100 °C, after RC extraction | 0.36672 mV/°C at tt, ss and ff | `make test` (signoff run, spec rows array_slope), 2026-12-22 |
+| Straight-line residual of DC ΔVEB, after RC extraction | 0.0437 to 0.0441 °C, worst at ss | the same run, row array_linearity |
+| Area of magpie_pnp_array | 503.1 µm² (22.43 x 22.43 µm) | the same run |
+| ΔVEB swing over 0 to 100 °C, VT·ln(64) | 35.84 mV against the published 36.3 mV (−0.46 mV, −1.3 %) | `magpie size designs/frontend.toml` |
+| Time to write the array's SPICE, GDS and LEF | 5 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.107 s for 20 runs on this machine |
+
+The swing is only compared with the paper. Nothing in the tool is fitted to it.
+
+## Checks of our own
+
+### Guard-ring check
+
+`checks/guard_rings.py` reads the GDS of a block and checks that every group of devices sits inside a closed tap ring with contacts. It runs as a KLayout Python script:
+
+    $PYTHON_EXE checks/guard_rings.py build/views/gds/magpie_pnp_array.gds [--top CELL]
+
+A substrate PNP unit is an n-well island inside the PNP marker 82/44 with a p+ emitter in it. Units are counted by n-well islands, because the markers and collector rings of abutting units merge. A MOSFET is a gate (poly and diff) inside hvi 75/20, a pfet inside n-well and an nfet outside it. Footprints that touch or lie within the cluster distance form one group (2.0 µm for PNP units, 3.0 µm for MOS devices). A group of pfets alone needs an n+ ring, and every other group needs a p+ ring.
+
+A ring counts for a group when the tap of the right kind, with the group's own footprint removed, forms a closed polygon whose hole contains the whole group, and each of its four sides carries at least one licon covered by li. Removing the footprint first keeps the units' own collector rings from counting, even where the outer ring touches them. A gap of one 5 nm grid step opens a ring.
+
+The check prints one line per group and "guard ring missing" for a group without a ring.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every group has its ring |
+| 1 | at least one group has no ring that counts |
+| 2 | the check could not run, or found a device that it cannot place in a group (missing, empty or garbled GDS, no devices, a gate outside hvi, an NPN marker, a PNP marker without an n-well island) |
+
+Its self-test cases are drawn at test time by tests/cases/guard_rings/make_cases.py, and `make guard-ring-tests` runs them together with the check on the built array.
+
+### DC bench of the PNP array
+
+benches/array_dc.sp drives `magpie_pnp_array` with ideal current sources, 8 µA into E1 and 1 µA into E2. One `dc temp` analysis steps the temperature from 0 to 100 °C in 25 °C steps, and a least-squares line is fitted to ΔVEB = V(E1) − V(E2).
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `slope_mv_per_degc` | slope of the fitted line | mV/°C |
+| `residual_degc` | largest deviation of ΔVEB from the line, divided by the slope | °C |
+| `dveb25_mv` | ΔVEB at 25 °C | mV |
+
+A failed step prints an error line and no figures, and signoff voids the run. This covers an ngspice error, a missing vector, a NaN and an emitter outside 0.2 to 1.2 V (ngspice solves a floating emitter to near 0 V without an error). The self-test (`make bench-tests`) runs the bench on stand-in cells with closed-form answers, on failed and garbled decks, and once on nine kit units at tt, where the sweep is compared with separate `.temp` runs.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| guard_ring_removed | the generator skips the array's outer ring | the guard-ring check, "guard ring missing" |
+| pnp_four_units_lvs | the layout draws four Q2 units, the schematic keeps eight | lvs |
+| committed_view_edited | a hand edit of the committed netlist | rebuilt |
+
+Every fault is rebuilt in signoff's copy with `make views`.
+
+## Open items
+
+signoff/pending lists every row of the specification that is not met yet and every part of the work that is not built yet. CI prints it on every run.
