@@ -1,6 +1,10 @@
+pub mod blocks;
 pub mod description;
+pub mod gmid;
+pub mod kit;
 pub mod layout;
 pub mod netlist;
 pub mod physics;
+pub mod predict;
 pub mod sizing;
 pub mod views;

@@ -36,6 +36,29 @@ pub fn ktc_noise(kelvin: f64, capacitance: f64) -> f64 {
     (BOLTZMANN * kelvin / capacitance).sqrt()
 }
 
+// MISMATCH
+/// Vt sigma of one device of gate area W·L, from the Pelgrom coefficient in V·µm.
+pub fn pelgrom_sigma(coefficient: f64, width_um: f64, length_um: f64) -> f64 {
+    coefficient / (width_um * length_um).sqrt()
+}
+
+/// Relative sigma of the current ratio of two groups of `units_a` and `units_b` equal units,
+/// each unit with relative current sigma `unit_sigma`.
+pub fn ratio_sigma(unit_sigma: f64, units_a: f64, units_b: f64) -> f64 {
+    unit_sigma * (1.0 / units_a + 1.0 / units_b).sqrt()
+}
+
+/// ΔVEB error in degrees for a relative error `epsilon` of the current-density ratio,
+/// with one degree taken as (k/q) ln(ratio), as the benches count it.
+pub fn ratio_error_degrees(kelvin: f64, ratio: f64, ideality: f64, epsilon: f64) -> f64 {
+    ideality * thermal_voltage(kelvin) * (1.0 + epsilon).ln() / delta_veb_slope(ratio)
+}
+
+/// Root sum of squares.
+pub fn rss(parts: &[f64]) -> f64 {
+    parts.iter().map(|part| part * part).sum::<f64>().sqrt()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -89,5 +112,33 @@ mod tests {
     fn ktc_noise_of_one_picofarad() {
         // sqrt(1.380649e-23 * 300 / 1e-12) = 64.36 uV
         assert!(close(ktc_noise(300.0, 1e-12), 64.36e-6, 0.01e-6));
+    }
+
+    #[test]
+    fn pelgrom_of_a_mirror_unit() {
+        // 12 mV um / sqrt(4.5 um * 18 um) = 12 / 9 = 1.333 mV
+        assert!(close(pelgrom_sigma(12e-3, 4.5, 18.0), 1.3333e-3, 0.0001e-3));
+    }
+
+    #[test]
+    fn ratio_sigma_of_eight_to_one() {
+        // sqrt(1/8 + 1) = 1.0607
+        assert!(close(ratio_sigma(1e-2, 8.0, 1.0), 1.0607e-2, 0.0001e-2));
+        assert_eq!(ratio_sigma(1e-2, 8.0, 1.0), ratio_sigma(1e-2, 1.0, 8.0));
+    }
+
+    #[test]
+    fn one_percent_of_ratio_in_degrees() {
+        // ln(1.01) VT / ((k/q) ln 64) = 300.15 K * 0.00995 / 4.1589 = 0.7181 degC
+        let degrees = ratio_error_degrees(300.15, 64.0, 1.0, 0.01);
+        assert!(close(degrees, 0.7181, 0.0005), "{degrees}");
+        assert!(ratio_error_degrees(300.15, 64.0, 1.0, -0.01) < 0.0);
+        assert!(close(ratio_error_degrees(300.15, 64.0, 1.03, 0.01), 1.03 * degrees, 1e-9));
+    }
+
+    #[test]
+    fn root_sum_of_squares() {
+        assert!(close(rss(&[0.3, 0.4]), 0.5, 1e-12));
+        assert_eq!(rss(&[]), 0.0);
     }
 }

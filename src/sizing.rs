@@ -1,6 +1,21 @@
-use crate::description::{grid_nm, Description, DescriptionError, PnpArray, Sized};
+use anyhow::{bail, Result};
+
+use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
+use crate::description::{grid_nm, Bias, Core, Description, DescriptionError, PnpArray, Sized};
+use crate::gmid::Tables;
 use crate::layout::rules::{DIFF_SPACE, MET3_WIDTH, TAP_RING_MIN_WIDTH};
 use crate::physics::{delta_veb, delta_veb_slope, kelvin, ktc_bound};
+use crate::predict::{finger_point, sigma_parts, CoreCurrents, SigmaParts};
+
+/// Corner and temperature at which the mismatch is specified.
+const MISMATCH_CORNER: &str = "tt";
+const MISMATCH_CELSIUS: f64 = 27.0;
+
+/// The headroom of the mirror is worked where it is least.
+const HEADROOM_CORNER: &str = "ss";
+
+/// Step of the finger-width search.
+const WIDTH_STEP_NM: i64 = 50;
 
 pub struct Report {
     pub lines: Vec<String>,
@@ -12,7 +27,7 @@ fn placement(q2_units: u32) -> Vec<String> {
     rows.iter().map(|row| row.to_string()).collect()
 }
 
-pub fn size(description: &Description) -> Result<(Sized, Report), DescriptionError> {
+fn pnp_array(description: &Description) -> Result<PnpArray, DescriptionError> {
     let pnp = &description.pnp;
     let ring_gap_nm = grid_nm("ring_gap_um", pnp.ring_gap_um)?;
     let ring_width_nm = grid_nm("ring_width_um", pnp.ring_width_um)?;
@@ -31,20 +46,158 @@ pub fn size(description: &Description) -> Result<(Sized, Report), DescriptionErr
     least("route_width_um", route_width_nm, MET3_WIDTH)?;
 
     let density_ratio = pnp.current_ratio as f64 * pnp.q2_units as f64 / pnp.q1_units as f64;
+    Ok(PnpArray {
+        cell: pnp.cell.clone(),
+        device: pnp.device.clone(),
+        placement: placement(pnp.q2_units),
+        density_ratio,
+        ring_gap_nm,
+        ring_width_nm,
+        route_width_nm,
+    })
+}
+
+/// Mirror fingers: dummies at both ends, Q1's output outside, Q2's output and the reference in the centre.
+fn mirror_placement(ratio: u32, fingers: u32, dummies: u32) -> String {
+    let half = |role: char, count: u32| role.to_string().repeat(count as usize);
+    let left = half(DUMMY, dummies) + &half(OUT_Q1, ratio * fingers / 2) + &half(OUT_Q2, fingers / 2) + &half(REFERENCE, fingers / 2);
+    let right: String = left.chars().rev().collect();
+    left + &right
+}
+
+/// The sized mirror with the figures that chose it.
+pub struct MirrorSizing {
+    pub bias: Bias,
+    pub sigma: SigmaParts,
+    pub headroom_v: f64,
+    pub iref_v: f64,
+    pub q1_emitter_v: f64,
+}
+
+/// Least gate area per unit that meets the mismatch budget, the headroom and the reference's compliance.
+pub fn size_mirror(description: &Description, array: &PnpArray, tables: &Tables) -> Result<MirrorSizing> {
+    let choice = &description.bias;
+    let requirements = &description.requirements;
+    if choice.fingers_per_unit % 2 != 0 {
+        bail!("fingers_per_unit = {} must be even, so the reference and Q2's output both split about the centre", choice.fingers_per_unit);
+    }
+    let placement = mirror_placement(description.pnp.current_ratio, choice.fingers_per_unit, choice.dummies_per_end);
+    let mut bias = Bias {
+        cell: choice.cell.clone(),
+        device: choice.device.clone(),
+        finger_width_nm: 0,
+        finger_length_nm: 0,
+        placement,
+        ring_gap_nm: grid_nm("ring_gap_um", choice.ring_gap_um)?,
+        ring_width_nm: grid_nm("ring_width_um", choice.ring_width_um)?,
+        route_width_nm: grid_nm("route_width_um", choice.route_width_um)?,
+    };
+    let reference = choice.reference_current_ua * 1e-6;
+    let currents = CoreCurrents::new(reference, &bias, array);
+    let fingers = choice.fingers_per_unit as usize;
+    let budget = (choice.sigma_budget_degc.powi(2) - choice.switch_path_degc.powi(2)).sqrt();
+
+    // Q1's emitter at its highest: coldest point, every corner
+    let cold = requirements.temp_min_c;
+    let mut q1_emitter_v = f64::MIN;
+    for corner in ["tt", "ss", "ff"] {
+        q1_emitter_v = q1_emitter_v.max(tables.pnp(corner, cold)?.veb(currents.q1)?);
+    }
+    let cold_table = tables.mos(&choice.device, HEADROOM_CORNER, cold)?;
+    let typical = tables.mos(&choice.device, MISMATCH_CORNER, MISMATCH_CELSIUS)?;
+
+    let mut best: Option<(f64, MirrorSizing)> = None;
+    let mut rejected = Vec::new();
+    let widths = typical.widths_um();
+    let (Some(&narrowest), Some(&widest)) = (widths.first(), widths.last()) else { bail!("the pfet table holds no widths") };
+    for &length in typical.lengths_um() {
+        let mut width_nm = (narrowest * 1000.0).round() as i64;
+        while width_nm as f64 <= widest * 1000.0 + 1e-6 {
+            let width = width_nm as f64 / 1000.0;
+            width_nm += WIDTH_STEP_NM;
+            let sigma = sigma_parts(
+                tables, MISMATCH_CORNER, MISMATCH_CELSIUS, &choice.device, (width, length), fingers, array, currents,
+                choice.switch_path_degc,
+            )?;
+            if sigma.dc > budget {
+                continue;
+            }
+            let cold_point = finger_point(cold_table, width, length, currents.finger)?;
+            let headroom_v = requirements.supply_min_v - q1_emitter_v - 2.0 / cold_point.gm_over_id;
+            let iref_v = requirements.supply_min_v - cold_point.vsg;
+            if headroom_v <= 0.0 || iref_v < choice.iref_compliance_v {
+                rejected.push(format!("W = {width} um, L = {length} um: headroom {headroom_v:.3} V, IREF at {iref_v:.3} V"));
+                continue;
+            }
+            let area = width * length;
+            if best.as_ref().is_none_or(|(least, _)| area < *least - 1e-9) {
+                bias.finger_width_nm = (width * 1000.0).round() as i64;
+                bias.finger_length_nm = (length * 1000.0).round() as i64;
+                best = Some((area, MirrorSizing { bias: bias.clone(), sigma, headroom_v, iref_v, q1_emitter_v }));
+            }
+            break; // wider fingers of this length only add area
+        }
+    }
+    match best {
+        Some((_, sizing)) => Ok(sizing),
+        None => bail!(
+            "no mirror finger in the pfet table meets a DC sigma of {budget:.3} degC with headroom at {} V{}",
+            requirements.supply_min_v,
+            rejected.first().map(|first| format!(" (first refused: {first})")).unwrap_or_default()
+        ),
+    }
+}
+
+/// The checks that need no table, run before the tables are read.
+pub fn check(description: &Description) -> Result<(), DescriptionError> {
+    pnp_array(description).map(|_| ())
+}
+
+pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report)> {
+    let array = pnp_array(description)?;
+    let mirror = size_mirror(description, &array, tables)?;
+    let core = &description.core;
     let sized = Sized {
         block: description.block.clone(),
-        pnp_array: PnpArray {
-            cell: pnp.cell.clone(),
-            device: pnp.device.clone(),
-            placement: placement(pnp.q2_units),
-            density_ratio,
-            ring_gap_nm,
-            ring_width_nm,
-            route_width_nm,
+        pnp_array: array,
+        bias: mirror.bias.clone(),
+        core: Core {
+            cell: core.cell.clone(),
+            spacing_nm: grid_nm("spacing_um", core.spacing_um)?,
+            route_width_nm: grid_nm("route_width_um", core.route_width_um)?,
         },
     };
     sized.validate()?;
-    Ok((sized, report(description, density_ratio)))
+    let mut report = report(description, sized.pnp_array.density_ratio);
+    report.lines.extend(mirror_report(description, &mirror));
+    Ok((sized, report))
+}
+
+fn mirror_report(description: &Description, mirror: &MirrorSizing) -> Vec<String> {
+    let bias = &mirror.bias;
+    let sigma = &mirror.sigma;
+    let supply = description.requirements.supply_min_v;
+    let cold = description.requirements.temp_min_c;
+    vec![
+        format!(
+            "mirror finger W = {:.3} um, L = {:.3} um, {} fingers per unit, placement {}",
+            bias.finger_width_nm as f64 / 1000.0,
+            bias.finger_length_nm as f64 / 1000.0,
+            bias.fingers_per_unit(),
+            bias.placement
+        ),
+        format!(
+            "mirror finger at {MISMATCH_CORNER}, {MISMATCH_CELSIUS} C: VSG = {:.3} V, gm/ID = {:.2} 1/V",
+            sigma.finger.vsg, sigma.finger.gm_over_id
+        ),
+        format!("sigma of dveb at {MISMATCH_CORNER}, {MISMATCH_CELSIUS} C, degC: PNP IS {:.3}, PNP BF {:.3}, mirror {:.3}", sigma.pnp_is, sigma.pnp_bf, sigma.mirror),
+        format!("sigma of dveb at DC = {:.3} degC, with {:.3} degC kept for the switch path = {:.3} degC (budget {:.3})",
+            sigma.dc, sigma.switch_path, sigma.total, description.bias.sigma_budget_degc),
+        format!(
+            "headroom at {supply} V, {HEADROOM_CORNER}, {cold} C: Q1's emitter at {:.3} V, mirror output {:.3} V above its saturation voltage, IREF at {:.3} V (needs {:.3} V)",
+            mirror.q1_emitter_v, mirror.headroom_v, mirror.iref_v, description.bias.iref_compliance_v
+        ),
+    ]
 }
 
 fn report(description: &Description, ratio: f64) -> Report {
@@ -78,10 +231,11 @@ mod tests {
 
     #[test]
     fn sizes_the_array() {
-        let (sized, report) = size(&good()).unwrap();
-        assert_eq!(sized.pnp_array.density_ratio, 64.0);
-        assert_eq!(sized.pnp_array.placement, ["222", "212", "222"]);
-        assert_eq!(sized.pnp_array.ring_width_nm, 505);
+        let array = pnp_array(&good()).unwrap();
+        assert_eq!(array.density_ratio, 64.0);
+        assert_eq!(array.placement, ["222", "212", "222"]);
+        assert_eq!(array.ring_width_nm, 505);
+        let report = report(&good(), array.density_ratio);
         let swing = report.lines.iter().find(|line| line.starts_with("dveb swing")).unwrap();
         assert!(swing.contains("= 35.84 mV, published 36.30 mV, difference -0.46 mV"), "{swing}");
     }
@@ -90,18 +244,24 @@ mod tests {
     fn four_units_give_n_32() {
         let mut description = good();
         description.pnp.q2_units = 4;
-        let (sized, _) = size(&description).unwrap();
-        assert_eq!(sized.pnp_array.density_ratio, 32.0);
-        assert_eq!(sized.pnp_array.positions('2').len(), 4);
+        let array = pnp_array(&description).unwrap();
+        assert_eq!(array.density_ratio, 32.0);
+        assert_eq!(array.positions('2').len(), 4);
     }
 
     #[test]
     fn ring_too_narrow_for_contacts_fails() {
         let mut description = good();
         description.pnp.ring_width_um = 0.405; // one grid step under the 0.41 um ring
-        let error = size(&description).err().unwrap();
+        let error = pnp_array(&description).err().unwrap();
         assert!(error.0.contains("ring_width_um"), "{error}");
         description.pnp.ring_width_um = 0.41;
-        size(&description).unwrap();
+        pnp_array(&description).unwrap();
+    }
+
+    #[test]
+    fn mirror_placement_is_symmetric() {
+        assert_eq!(mirror_placement(8, 2, 1), "DAAAAAAAABRRBAAAAAAAAD");
+        assert_eq!(mirror_placement(8, 4, 2), "DDAAAAAAAAAAAAAAAABBRRRRBBAAAAAAAAAAAAAAAADD");
     }
 }

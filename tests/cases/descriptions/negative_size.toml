@@ -20,3 +20,23 @@ current_ratio = 8 # mirror, 8 I into Q1
 ring_gap_um = 1.0
 ring_width_um = 0.505
 route_width_um = -1.0
+
+# BIAS MIRROR
+[bias]
+cell = "magpie_bias"
+device = "sky130_fd_pr__pfet_g5v0d10v5"
+reference_current_ua = 1.0
+fingers_per_unit = 2
+dummies_per_end = 1
+sigma_budget_degc = 0.5 # whole front end, so 3 sigma stays under the 2.0 degC row
+switch_path_degc = 0.2  # kept for the Vt mismatch of the switches and their boost devices
+iref_compliance_v = 0.5
+ring_gap_um = 0.5
+ring_width_um = 0.505
+route_width_um = 0.5
+
+# DC CORE
+[core]
+cell = "magpie_dveb_core"
+spacing_um = 2.0
+route_width_um = 1.0

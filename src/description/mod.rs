@@ -3,11 +3,16 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
+pub mod array;
+pub mod bias;
+pub mod core;
+
+pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
+pub use bias::{Bias, BiasChoice};
+pub use core::{Core, CoreChoice};
+
 pub const KIT: &str = "sky130";
 pub const GRID_NM: i64 = 5;
-
-/// Substrate PNPs that the unit generator can draw, with their emitter side in nm.
-pub const PNP_DEVICES: &[(&str, i64)] = &[("sky130_fd_pr__pnp_05v5_W3p40L3p40", 3400)];
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct DescriptionError(pub String);
@@ -20,7 +25,7 @@ impl fmt::Display for DescriptionError {
 
 impl std::error::Error for DescriptionError {}
 
-fn fail<T>(message: impl Into<String>) -> Result<T, DescriptionError> {
+pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T, DescriptionError> {
     Err(DescriptionError(message.into()))
 }
 
@@ -31,6 +36,8 @@ pub struct Description {
     pub block: Block,
     pub requirements: Requirements,
     pub pnp: PnpChoice,
+    pub bias: BiasChoice,
+    pub core: CoreChoice,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -51,62 +58,14 @@ pub struct Requirements {
     pub published_swing_mv: f64, // Primary-Auxiliary Temperature Sensing Scheme, Section III-A
 }
 
-#[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct PnpChoice {
-    pub cell: String,
-    pub device: String,
-    pub q1_units: u32,
-    pub q2_units: u32,
-    pub current_ratio: u32,
-    pub ring_gap_um: f64,
-    pub ring_width_um: f64,
-    pub route_width_um: f64,
-}
-
 // SIZED DESCRIPTION
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sized {
     pub block: Block,
     pub pnp_array: PnpArray,
-}
-
-#[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct PnpArray {
-    pub cell: String,
-    pub device: String,
-    pub placement: Vec<String>, // rows from the top, 1 = Q1, 2 = Q2, 0 = empty
-    pub density_ratio: f64,
-    pub ring_gap_nm: i64,
-    pub ring_width_nm: i64,
-    pub route_width_nm: i64,
-}
-
-impl PnpArray {
-    /// Grid positions (column, row from the bottom) of each role.
-    pub fn positions(&self, role: char) -> Vec<(i64, i64)> {
-        let rows = self.placement.len() as i64;
-        let mut found = Vec::new();
-        for (index, row) in self.placement.iter().enumerate() {
-            let y = rows - 1 - index as i64;
-            for (x, symbol) in row.chars().enumerate() {
-                if symbol == role {
-                    found.push((x as i64, y));
-                }
-            }
-        }
-        found
-    }
-
-    pub fn emitter_side_nm(&self) -> i64 {
-        PNP_DEVICES
-            .iter()
-            .find(|(name, _)| *name == self.device)
-            .map(|(_, side)| *side)
-            .expect("device checked on load")
-    }
+    pub bias: Bias,
+    pub core: Core,
 }
 
 // READING
@@ -141,7 +100,7 @@ fn parse<T: serde::de::DeserializeOwned>(path: &Path, text: &str) -> Result<T, D
 }
 
 // CHECKS
-fn positive(name: &str, value: f64) -> Result<(), DescriptionError> {
+pub(crate) fn positive(name: &str, value: f64) -> Result<(), DescriptionError> {
     if value.is_finite() && value > 0.0 {
         Ok(())
     } else {
@@ -167,14 +126,7 @@ fn check_kit(kit: &str) -> Result<(), DescriptionError> {
     Ok(())
 }
 
-fn check_device(device: &str) -> Result<(), DescriptionError> {
-    if !PNP_DEVICES.iter().any(|(name, _)| *name == device) {
-        return fail(format!("pnp device \"{device}\" has no generator"));
-    }
-    Ok(())
-}
-
-fn check_name(what: &str, name: &str) -> Result<(), DescriptionError> {
+pub(crate) fn check_name(what: &str, name: &str) -> Result<(), DescriptionError> {
     let valid = !name.is_empty()
         && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
         && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
@@ -200,22 +152,9 @@ impl Description {
         if !(requirements.temp_min_c < requirements.temp_max_c) {
             return fail("temp_min_c must lie below temp_max_c");
         }
-
-        let pnp = &self.pnp;
-        check_name("pnp cell", &pnp.cell)?;
-        check_device(&pnp.device)?;
-        positive("q1_units", pnp.q1_units as f64)?;
-        positive("q2_units", pnp.q2_units as f64)?;
-        positive("current_ratio", pnp.current_ratio as f64)?;
-        if pnp.q1_units != 1 || !(pnp.q2_units == 4 || pnp.q2_units == 8) {
-            return fail(format!(
-                "no common-centroid placement in a 3x3 array for q1_units = {} and q2_units = {} (1 and 4, or 1 and 8)",
-                pnp.q1_units, pnp.q2_units
-            ));
-        }
-        grid_nm("ring_gap_um", pnp.ring_gap_um)?;
-        grid_nm("ring_width_um", pnp.ring_width_um)?;
-        grid_nm("route_width_um", pnp.route_width_um)?;
+        self.pnp.validate()?;
+        self.bias.validate()?;
+        self.core.validate()?;
         Ok(())
     }
 }
@@ -224,30 +163,21 @@ impl Sized {
     pub fn validate(&self) -> Result<(), DescriptionError> {
         check_kit(&self.block.kit)?;
         check_name("block name", &self.block.name)?;
-        let array = &self.pnp_array;
-        check_name("pnp cell", &array.cell)?;
-        check_device(&array.device)?;
-        positive("density_ratio", array.density_ratio)?;
-        for (name, value) in [
-            ("ring_gap_nm", array.ring_gap_nm),
-            ("ring_width_nm", array.ring_width_nm),
-            ("route_width_nm", array.route_width_nm),
-        ] {
-            if value <= 0 || value % GRID_NM != 0 {
-                return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
-            }
+        self.pnp_array.validate()?;
+        self.bias.validate()?;
+        self.core.validate()?;
+
+        // figures derived from the sizes must agree with them
+        let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
+        if (self.pnp_array.density_ratio - density).abs() > 1e-9 * density {
+            return fail(format!(
+                "density_ratio = {} disagrees with the mirror and the placement, which give {density}",
+                self.pnp_array.density_ratio
+            ));
         }
-        let square = array.placement.len() == 3 && array.placement.iter().all(|row| row.len() == 3);
-        if !square || array.placement.iter().any(|row| row.chars().any(|c| !"012".contains(c))) {
-            return fail("placement must be three rows of three of 0, 1 and 2");
-        }
-        if array.positions('1') != vec![(1, 1)] {
-            return fail("placement must hold exactly one Q1 unit, at the centre");
-        }
-        let q2 = array.positions('2');
-        let centroid = q2.iter().fold((0, 0), |sum, (x, y)| (sum.0 + x, sum.1 + y));
-        if q2.is_empty() || centroid != (q2.len() as i64, q2.len() as i64) {
-            return fail("the Q2 units must share their centroid with Q1");
+        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell];
+        if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
+            return fail("every cell of the block needs a name of its own");
         }
         Ok(())
     }
@@ -279,6 +209,24 @@ current_ratio = 8
 ring_gap_um = 1.0
 ring_width_um = 0.505
 route_width_um = 1.0
+
+[bias]
+cell = "magpie_bias"
+device = "sky130_fd_pr__pfet_g5v0d10v5"
+reference_current_ua = 1.0
+fingers_per_unit = 2
+dummies_per_end = 1
+sigma_budget_degc = 0.5
+switch_path_degc = 0.2
+iref_compliance_v = 0.5
+ring_gap_um = 0.5
+ring_width_um = 0.505
+route_width_um = 0.5
+
+[core]
+cell = "magpie_dveb_core"
+spacing_um = 2.0
+route_width_um = 1.0
 "#;
 
     pub fn array(placement: [&str; 3]) -> PnpArray {
@@ -293,6 +241,34 @@ route_width_um = 1.0
         }
     }
 
+    pub fn bias(placement: &str) -> Bias {
+        Bias {
+            cell: "magpie_bias".into(),
+            device: "sky130_fd_pr__pfet_g5v0d10v5".into(),
+            finger_width_nm: 2250,
+            finger_length_nm: 18000,
+            placement: placement.into(),
+            ring_gap_nm: 500,
+            ring_width_nm: 505,
+            route_width_nm: 500,
+        }
+    }
+
+    pub fn core() -> Core {
+        Core { cell: "magpie_dveb_core".into(), spacing_nm: 2000, route_width_nm: 1000 }
+    }
+
+    pub const MIRROR: &str = "DAAAAAAAABRRBAAAAAAAAD";
+
+    pub fn sized() -> Sized {
+        Sized {
+            block: Block { name: "magpie_frontend".into(), kit: KIT.into() },
+            pnp_array: array(["222", "212", "222"]),
+            bias: bias(MIRROR),
+            core: core(),
+        }
+    }
+
     pub fn good() -> Description {
         let description: Description = toml::from_str(GOOD).unwrap();
         description.validate().unwrap();
@@ -303,7 +279,7 @@ route_width_um = 1.0
 #[cfg(test)]
 mod tests {
     use super::*;
-    use super::tests_support::{array, GOOD};
+    use super::tests_support::{self, array, bias, GOOD, MIRROR};
 
 
     fn check(text: &str) -> Result<Description, DescriptionError> {
@@ -369,10 +345,10 @@ mod tests {
     }
 
     fn sized(placement: [&str; 3]) -> Sized {
-        Sized {
-            block: Block { name: "magpie_frontend".into(), kit: KIT.into() },
-            pnp_array: array(placement),
-        }
+        let mut sized = tests_support::sized();
+        sized.pnp_array = array(placement);
+        sized.pnp_array.density_ratio = 8.0 * sized.pnp_array.unit_ratio();
+        sized
     }
 
     #[test]
@@ -389,5 +365,35 @@ mod tests {
         let array = sized(["200", "010", "000"]).pnp_array;
         assert_eq!(array.positions('2'), vec![(0, 2)]);
         assert_eq!(array.positions('1'), vec![(1, 1)]);
+    }
+
+    #[test]
+    fn density_ratio_must_follow_the_sizes() {
+        let mut sized = tests_support::sized();
+        sized.validate().unwrap();
+        sized.pnp_array.density_ratio = 32.0;
+        assert!(sized.validate().unwrap_err().0.contains("density_ratio"));
+        sized.pnp_array.density_ratio = 64.0 * (1.0 + 1e-6);
+        assert!(sized.validate().is_err());
+    }
+
+    #[test]
+    fn mirror_placement_checks() {
+        bias(MIRROR).validate().unwrap();
+        assert!(bias("DAAAAAAAABRBRAAAAAAAAD").validate().unwrap_err().0.contains("both ends"));
+        assert!(bias("AAAAAAAABRRBAAAAAAAA").validate().unwrap_err().0.contains("dummies"));
+        assert!(bias("DAAAAAAABRRBAAAAAAAD").validate().is_ok()); // A = 14 is a multiple of 2
+        assert!(bias("DAAAAAAAAABRBAAAAAAAAAD").validate().unwrap_err().0.contains("whole units"));
+        assert!(bias("DAAAAXAAAAD").validate().unwrap_err().0.contains("row of"));
+        let mirror = bias(MIRROR);
+        assert_eq!(mirror.current_ratio(), 8.0);
+        assert_eq!(mirror.positions('R'), vec![10, 11]);
+    }
+
+    #[test]
+    fn cell_names_must_differ() {
+        let mut sized = tests_support::sized();
+        sized.core.cell = "magpie_bias".into();
+        assert!(sized.validate().unwrap_err().0.contains("name of its own"));
     }
 }

@@ -1,0 +1,25 @@
+use crate::description::Sized;
+use crate::layout::array;
+use crate::layout::geometry::Library;
+use crate::netlist;
+
+/// Everything that `magpie views` writes for one cell.
+pub struct CellViews {
+    pub name: String,
+    pub library: Library,
+    pub spice: String,
+    pub ground: Vec<&'static str>,
+    pub power: Vec<&'static str>,
+}
+
+/// The cells of the front end, children before parents.
+pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
+    let array = &sized.pnp_array;
+    vec![CellViews {
+        name: array.cell.clone(),
+        library: array::draw(array),
+        spice: netlist::pnp_array(array).to_spice(source),
+        ground: vec!["VSS"],
+        power: vec![],
+    }]
+}

@@ -1,0 +1,105 @@
+use anyhow::{Context, Result};
+
+use crate::description::{Bias, PnpArray};
+use crate::gmid::{MosTable, Tables};
+use crate::kit;
+use crate::physics::{delta_veb, kelvin, pelgrom_sigma, ratio_error_degrees, ratio_sigma, rss};
+
+/// Operating point of one mirror finger in saturation, from the table.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct FingerPoint {
+    pub vsg: f64,
+    pub gm_over_id: f64,  // 1/V
+    pub gds_over_id: f64, // 1/V
+}
+
+pub fn finger_point(table: &MosTable, width_um: f64, length_um: f64, current: f64) -> Result<FingerPoint> {
+    let vsg = table.vgs_for_current(width_um, length_um, 0.0, current)?;
+    let point = table.at(width_um, length_um, 0.0, vsg)?;
+    Ok(FingerPoint { vsg, gm_over_id: point.gm_sat / point.id_sat, gds_over_id: point.gds_sat / point.id_sat })
+}
+
+/// Currents of the DC core: reference per finger, Q1's emitter and one Q2 unit's emitter.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CoreCurrents {
+    pub finger: f64,
+    pub q1: f64,
+    pub q2_unit: f64,
+}
+
+impl CoreCurrents {
+    pub fn new(reference: f64, bias: &Bias, array: &PnpArray) -> CoreCurrents {
+        let ratio = bias.current_ratio();
+        CoreCurrents {
+            finger: reference / bias.fingers_per_unit() as f64,
+            q1: ratio * reference / array.positions('1').len() as f64,
+            q2_unit: reference / array.positions('2').len() as f64,
+        }
+    }
+}
+
+/// Sigma of DC ΔVEB in degrees, part by part, with the switch path's budgeted line.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SigmaParts {
+    pub pnp_is: f64,
+    pub pnp_bf: f64,
+    pub mirror: f64,
+    pub dc: f64,
+    pub switch_path: f64,
+    pub total: f64,
+    pub finger: FingerPoint,
+}
+
+/// Mismatch of the DC core at `corner` and `celsius`, for mirror fingers of the given size.
+pub fn sigma_parts(
+    tables: &Tables,
+    corner: &str,
+    celsius: f64,
+    device: &str,
+    finger_um: (f64, f64),
+    fingers_per_unit: usize,
+    array: &PnpArray,
+    currents: CoreCurrents,
+    switch_path: f64,
+) -> Result<SigmaParts> {
+    let temperature = kelvin(celsius);
+    let ratio = array.density_ratio;
+    let q1_units = array.positions('1').len() as f64;
+    let q2_units = array.positions('2').len() as f64;
+    let pnp = tables.pnp(corner, celsius)?;
+    let ideality = pnp.fit(currents.q2_unit, currents.q1)?.ideality;
+    let degrees = |epsilon: f64| ratio_error_degrees(temperature, ratio, ideality, epsilon).abs();
+
+    // PNP saturation current
+    let pnp_is = degrees(ratio_sigma(kit::PNP_W3P40_IS_SIGMA, q1_units, q2_units));
+
+    // PNP base current: the emitter current is forced, so a BF draw moves IC by IB/IC of it
+    let q1_fraction = pnp.base_fraction(currents.q1)?;
+    let q2_fraction = pnp.base_fraction(currents.q2_unit)?;
+    let bf_epsilon = kit::PNP_W3P40_BF_SIGMA * (q1_fraction.powi(2) / q1_units + q2_fraction.powi(2) / q2_units).sqrt();
+    let pnp_bf = degrees(bf_epsilon);
+
+    // MIRROR
+    let (width, length) = finger_um;
+    let table = tables.mos(device, corner, celsius)?;
+    let finger = finger_point(table, width, length, currents.finger)
+        .with_context(|| format!("mirror finger W = {width} um, L = {length} um"))?;
+    let unit_vt = pelgrom_sigma(kit::PFET_G5V0D10V5_AVT, width, length) / (fingers_per_unit as f64).sqrt();
+    let units_q1 = currents.q1 * q1_units / (currents.finger * fingers_per_unit as f64);
+    let mirror = degrees(finger.gm_over_id * ratio_sigma(unit_vt, units_q1, 1.0));
+
+    let dc = rss(&[pnp_is, pnp_bf, mirror]);
+    Ok(SigmaParts { pnp_is, pnp_bf, mirror, dc, switch_path, total: rss(&[dc, switch_path]), finger })
+}
+
+/// DC ΔVEB of the core: n·VT·ln(N) with the ideality fitted between the two emitter currents,
+/// and the mirror's ratio moved by the drain voltages of the two outputs, which differ by ΔVEB.
+pub fn dc_dveb(tables: &Tables, corner: &str, celsius: f64, ratio: f64, currents: CoreCurrents, finger: Option<FingerPoint>) -> Result<f64> {
+    let pnp = tables.pnp(corner, celsius)?;
+    let ideality = pnp.fit(currents.q2_unit, currents.q1)?.ideality;
+    let ideal = ideality * delta_veb(kelvin(celsius), ratio);
+    let Some(finger) = finger else { return Ok(ideal) };
+    // Q1's output sits ΔVEB closer to VDD, so its channel is that much shorter in VSD
+    let epsilon = -finger.gds_over_id * ideal;
+    Ok(ideal + ideality * crate::physics::thermal_voltage(kelvin(celsius)) * (1.0 + epsilon).ln())
+}
