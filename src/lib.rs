@@ -1,4 +1,5 @@
 pub mod blocks;
+pub mod compare;
 pub mod description;
 pub mod gmid;
 pub mod kit;

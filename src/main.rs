@@ -6,7 +6,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use magpie::description::{self, Sized};
-use magpie::{blocks, gmid, sizing, views};
+use magpie::{blocks, compare, gmid, sizing, views};
 
 #[derive(Parser)]
 #[command(name = "magpie", about = "Sizes and draws the magpie front end on SKY130")]
@@ -29,6 +29,22 @@ enum Command {
         design: PathBuf,
         #[arg(long, default_value = "build/views")]
         out: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        gmid: PathBuf,
+    },
+    /// Print the predicted figures at the sizes of a sized description
+    Predict {
+        sized: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        gmid: PathBuf,
+    },
+    /// Hold the predictions against the figures that signoff recorded
+    Compare {
+        sized: PathBuf,
+        #[arg(long, default_value = "build/signoff/magpie/spec/values.csv")]
+        values: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
         #[arg(long, default_value = "build/gmid")]
         gmid: PathBuf,
     },
@@ -84,11 +100,40 @@ fn draw(sized_path: &Path, out: &Path) -> Result<()> {
     Ok(())
 }
 
+fn predict(sized_path: &Path, tables: &Path) -> Result<()> {
+    let sized = description::load_sized(sized_path)?;
+    let tables = gmid::Tables::load(tables)?;
+    for prediction in compare::core_predictions(&sized, &tables)? {
+        println!("{:<32} {:>10.4} {} at {}", prediction.key, prediction.value, prediction.unit, prediction.points.join(" to "));
+    }
+    Ok(())
+}
+
+fn compare(sized_path: &Path, values: &Path, pending: &Path, tables: &Path) -> Result<()> {
+    let sized = description::load_sized(sized_path)?;
+    let tables = gmid::Tables::load(tables)?;
+    let predictions = compare::core_predictions(&sized, &tables)?;
+    let values_text = std::fs::read_to_string(values).with_context(|| format!("cannot read {}", values.display()))?;
+    let values = compare::read_values(&values_text).with_context(|| values.display().to_string())?;
+    let pending_text = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+    let outcomes = compare::compare(&predictions, &values, &compare::listed_keys(&pending_text))?;
+    let (lines, errors) = compare::report(&outcomes);
+    for line in &lines {
+        println!("{line}");
+    }
+    if !errors.is_empty() {
+        anyhow::bail!("{}", errors.join("; "));
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let result = match &arguments.command {
         Command::Gmid { config, out } => gmid::build(config, out),
         Command::Size { design, out, gmid } => size(design, out, gmid),
+        Command::Predict { sized, gmid } => predict(sized, gmid),
+        Command::Compare { sized, values, pending, gmid } => compare(sized, values, pending, gmid),
         Command::Views { sized, out } => draw(sized, out),
     };
     match result {

@@ -85,6 +85,7 @@ pub fn size_mirror(description: &Description, array: &PnpArray, tables: &Tables)
     let mut bias = Bias {
         cell: choice.cell.clone(),
         device: choice.device.clone(),
+        reference_current_ua: choice.reference_current_ua,
         finger_width_nm: 0,
         finger_length_nm: 0,
         placement,

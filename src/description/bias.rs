@@ -34,6 +34,7 @@ pub struct BiasChoice {
 pub struct Bias {
     pub cell: String,
     pub device: String,
+    pub reference_current_ua: f64,
     pub finger_width_nm: i64,
     pub finger_length_nm: i64,
     pub placement: String, // one letter per finger, first at the bottom: D dummy, R reference, A to Q1, B to Q2
@@ -93,6 +94,7 @@ impl Bias {
     pub fn validate(&self) -> Result<(), DescriptionError> {
         check_name("bias cell", &self.cell)?;
         check_device(&self.device)?;
+        positive("reference_current_ua", self.reference_current_ua)?;
         for (name, value) in [
             ("finger_width_nm", self.finger_width_nm),
             ("finger_length_nm", self.finger_length_nm),

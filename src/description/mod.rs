@@ -245,6 +245,7 @@ route_width_um = 1.0
         Bias {
             cell: "magpie_bias".into(),
             device: "sky130_fd_pr__pfet_g5v0d10v5".into(),
+            reference_current_ua: 1.0,
             finger_width_nm: 2250,
             finger_length_nm: 18000,
             placement: placement.into(),

@@ -1,56 +1,23 @@
 import math
-import os
 import re
-import subprocess
 import sys
-import tempfile
-import time
 import unittest
-from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "array_dc.sp"
-CASES = ROOT / "tests" / "cases" / "benches"
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+from tests.benches.bench import CASES, ERROR, KIT_LIBRARY, NUMBER, ROOT, simulate
+from tests.benches import bench
 
+BENCH = ROOT / "benches" / "array_dc.sp"
 FIGURES = ("slope_mv_per_degc", "residual_degc", "dveb25_mv")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|^warning from checkvalid|timestep too small")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 TEMPERATURES = (0, 25, 50, 75, 100)
 SLOPE_WINDOW = (0.3441, 0.3727)
 RESIDUAL_LIMIT = 0.3
 KIT_SLOPE = 0.3667  # mV/degC at tt
-TIMEOUT = 600  # s
-
-
-# RUNNING NGSPICE
-def simulate(deck):
-    """Run one deck in a folder of its own and return its merged log, exit code and run time in seconds."""
-    with tempfile.TemporaryDirectory(prefix="array_dc_") as folder:
-        (Path(folder) / ".spiceinit").write_text(SPICEINIT)
-        (Path(folder) / "deck.sp").write_text(deck)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
-        start = time.monotonic()
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
-        return done.stdout, done.returncode, time.monotonic() - start
 
 
 def figures(log):
-    """The figure lines of a log as numbers. A figure printed twice or not as a finite number raises ValueError."""
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
-        if not match or match[1].lower() not in FIGURES:
-            continue
-        name, text = match[1].lower(), match[2]
-        if name in found or not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
-            raise ValueError(f"unparsed figure line {line!r}")
-        found[name] = float(text)
-    return found
+    return bench.figures(log, FIGURES)
 
 
 def bench_with(*lines):
@@ -67,27 +34,8 @@ def kit_bench():
     return bench_with(f".lib {KIT_LIBRARY} tt", f'.include "{CASES / "pnp_array_schematic.spice"}"')
 
 
-class BenchCase(unittest.TestCase):
-
-    def measure(self, deck):
-        log, code, seconds = simulate(deck)
-        errors = [match[0].strip() for match in ERROR.finditer(log)]
-        self.assertEqual(code, 0, log)
-        self.assertEqual(errors, [], log)
-        found = figures(log)
-        self.assertEqual(sorted(found), sorted(FIGURES), log)
-        return found, seconds
-
-    def assertVoid(self, deck):
-        log, _, _ = simulate(deck)
-        for line in log.splitlines():
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match and match[1].lower() in FIGURES:
-                self.assertFalse(re.fullmatch(NUMBER, match[2]) and math.isfinite(float(match[2])), f"valid figure in a void run: {line}")
-        self.assertRegex(log, ERROR, "a void run must report an error")
-
-    def assertClose(self, got, want, relative=1e-3):
-        self.assertLessEqual(abs(got - want), relative * abs(want), f"{got} is not {want}")
+class BenchCase(bench.BenchCase):
+    names = FIGURES
 
 
 # STAND-INS WITH KNOWN ANSWERS
