@@ -1,25 +1,34 @@
 MAGPIE := target/release/magpie
 PYTHON_EXE ?= /opt/eda/bin/python3
 VIEWS := build/views
+GMID := build/gmid
 DESIGNS := frontend
 
-.PHONY: all views commit-views signoff test cargo-test guard-rings guard-ring-tests bench-tests
+.PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
+	mismatch-study
 
 all: views signoff
 
 $(MAGPIE): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	cargo build --release --locked
 
+# TABLES
+# The tool is only an order-only prerequisite, so a patched copy of the tool does not rebuild the tables.
+gmid: $(GMID)/manifest.toml
+
+$(GMID)/manifest.toml: designs/gmid.toml | $(MAGPIE)
+	$(MAGPIE) gmid designs/gmid.toml --out $(GMID)
+
 # VIEWS
 # Sizing writes build/views/NAME.sized.toml; the views are drawn from the committed copy,
 # so rebuilt holds sizing and drawing apart.
-views: $(MAGPIE)
+views: $(MAGPIE) $(GMID)/manifest.toml
 	for design in $(DESIGNS); do \
 		$(MAGPIE) size designs/$$design.toml --out $(VIEWS) || exit 2; \
 		$(MAGPIE) views designs/$$design.sized.toml --out $(VIEWS) || exit 2; \
 	done
 
-commit-views: $(MAGPIE)
+commit-views: $(MAGPIE) $(GMID)/manifest.toml
 	for design in $(DESIGNS); do \
 		$(MAGPIE) size designs/$$design.toml --out $(VIEWS) || exit 2; \
 		cp $(VIEWS)/$$design.sized.toml designs/; \
@@ -37,14 +46,29 @@ guard-rings: views
 signoff: views
 	signoff run signoff/magpie.toml
 
+# PREDICTIONS
+predict: $(MAGPIE) $(GMID)/manifest.toml
+	$(MAGPIE) predict designs/frontend.sized.toml
+
+compare: $(MAGPIE) $(GMID)/manifest.toml
+	$(MAGPIE) compare designs/frontend.sized.toml --values build/signoff/magpie/spec/values.csv
+
+# STUDIES
+# Not part of CI: 300 mismatch samples of the DC core on its schematic, for doc/dveb_core.rst.
+mismatch-study: views
+	signoff sim signoff/magpie.toml core_dc --schematic --samples 300 --corner tt --at vdd=2.5 \
+		| tee build/mismatch_study.txt
+
 # TESTS
-cargo-test:
+cargo-test: $(GMID)/manifest.toml
 	cargo test --release --locked
 
 guard-ring-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.guard_rings.test_guard_rings
 
-bench-tests:
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc
+bench-tests: views
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc
 
-test: cargo-test guard-rings guard-ring-tests bench-tests signoff
+# compare reads the figures of the signoff run, so it comes last
+test: gmid cargo-test guard-rings guard-ring-tests bench-tests signoff
+	$(MAKE) compare
