@@ -14,21 +14,21 @@ $(MAGPIE): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 # TABLES
 # The tool is only an order-only prerequisite, so a patched copy of the tool does not rebuild the tables.
-gmid: $(GMID)/manifest.toml
+gmid: $(GMID)/manifest.txt
 
-$(GMID)/manifest.toml: designs/gmid.toml | $(MAGPIE)
+$(GMID)/manifest.txt: designs/gmid.toml | $(MAGPIE)
 	$(MAGPIE) gmid designs/gmid.toml --out $(GMID)
 
 # VIEWS
 # Sizing writes build/views/NAME.sized.toml; the views are drawn from the committed copy,
 # so rebuilt holds sizing and drawing apart.
-views: $(MAGPIE) $(GMID)/manifest.toml
+views: $(MAGPIE) $(GMID)/manifest.txt
 	for design in $(DESIGNS); do \
 		$(MAGPIE) size designs/$$design.toml --out $(VIEWS) || exit 2; \
 		$(MAGPIE) views designs/$$design.sized.toml --out $(VIEWS) || exit 2; \
 	done
 
-commit-views: $(MAGPIE) $(GMID)/manifest.toml
+commit-views: $(MAGPIE) $(GMID)/manifest.txt
 	for design in $(DESIGNS); do \
 		$(MAGPIE) size designs/$$design.toml --out $(VIEWS) || exit 2; \
 		cp $(VIEWS)/$$design.sized.toml designs/; \
@@ -47,10 +47,10 @@ signoff: views
 	signoff run signoff/magpie.toml
 
 # PREDICTIONS
-predict: $(MAGPIE) $(GMID)/manifest.toml
+predict: $(MAGPIE) $(GMID)/manifest.txt
 	$(MAGPIE) predict designs/frontend.sized.toml
 
-compare: $(MAGPIE) $(GMID)/manifest.toml
+compare: $(MAGPIE) $(GMID)/manifest.txt
 	$(MAGPIE) compare designs/frontend.sized.toml --values build/signoff/magpie/spec/values.csv
 
 # STUDIES
@@ -60,7 +60,7 @@ mismatch-study: views
 		| tee build/mismatch_study.txt
 
 # TESTS
-cargo-test: $(GMID)/manifest.toml
+cargo-test: $(GMID)/manifest.txt
 	cargo test --release --locked
 
 guard-ring-tests: views
