@@ -1,6 +1,6 @@
 use crate::description::Sized;
-use crate::layout::array;
 use crate::layout::geometry::Library;
+use crate::layout::{array, bias, core};
 use crate::netlist;
 
 /// Everything that `magpie views` writes for one cell.
@@ -15,11 +15,29 @@ pub struct CellViews {
 /// The cells of the front end, children before parents.
 pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
     let array = &sized.pnp_array;
-    vec![CellViews {
-        name: array.cell.clone(),
-        library: array::draw(array),
-        spice: netlist::pnp_array(array).to_spice(source),
-        ground: vec!["VSS"],
-        power: vec![],
-    }]
+    let mirror = &sized.bias;
+    let dveb = &sized.core;
+    vec![
+        CellViews {
+            name: array.cell.clone(),
+            library: array::draw(array),
+            spice: netlist::pnp_array(array).to_spice(source),
+            ground: vec!["VSS"],
+            power: vec![],
+        },
+        CellViews {
+            name: mirror.cell.clone(),
+            library: bias::draw(mirror),
+            spice: netlist::bias(mirror).to_spice(source),
+            ground: vec![],
+            power: vec!["VDD"],
+        },
+        CellViews {
+            name: dveb.cell.clone(),
+            library: core::draw(dveb, array, mirror),
+            spice: netlist::dveb_core(dveb, array, mirror).to_spice(source),
+            ground: vec!["VSS"],
+            power: vec!["VDD"],
+        },
+    ]
 }

@@ -118,3 +118,39 @@ fn garbled_sized_description_writes_no_view() {
     assert_eq!(files_under(&out), vec![sized_path]);
     fs::remove_dir_all(out).unwrap();
 }
+
+fn committed_sized() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/frontend.sized.toml")
+}
+
+#[test]
+fn committed_sized_description_gives_every_cell() {
+    let out = scratch("committed");
+    let views = magpie(&["views", committed_sized().to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(views.status.success(), "{}", String::from_utf8_lossy(&views.stderr));
+    for cell in ["magpie_pnp_array", "magpie_bias", "magpie_dveb_core"] {
+        for view in [format!("cells/{cell}.spice"), format!("gds/{cell}.gds"), format!("lef/{cell}.lef")] {
+            assert!(out.join(&view).metadata().unwrap().len() > 0, "{view}");
+        }
+    }
+    fs::remove_dir_all(out).unwrap();
+}
+
+#[test]
+fn gate_under_the_thick_oxide_length_writes_no_view() {
+    let out = scratch("short-gate");
+    let text = fs::read_to_string(committed_sized()).unwrap();
+    let changed: Vec<String> = text
+        .lines()
+        .map(|line| if line.starts_with("finger_length_nm") { "finger_length_nm = 495".to_string() } else { line.to_string() })
+        .collect();
+    let sized_path = out.join("short.sized.toml");
+    fs::write(&sized_path, changed.join("\n")).unwrap();
+    let output = magpie(&["views", sized_path.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{error}");
+    assert_eq!(error.trim_end().lines().count(), 1, "{error}");
+    assert!(error.contains("finger_length_nm = 495"), "{error}");
+    assert_eq!(files_under(&out), vec![sized_path]);
+    fs::remove_dir_all(out).unwrap();
+}

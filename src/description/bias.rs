@@ -1,6 +1,8 @@
 use serde::{Deserialize, Serialize};
 
 use super::{check_name, fail, grid_nm, positive, DescriptionError, GRID_NM};
+use crate::layout::mos::NARROWEST;
+use crate::layout::rules::{HV_DIFF_SPACE_TAP, HV_GATE_LENGTH, TAP_RING_MIN_WIDTH, VIA2_LANDING};
 
 /// Thick-oxide pfets that the MOS generator can draw.
 pub const PFET_DEVICES: &[&str] = &["sky130_fd_pr__pfet_g5v0d10v5"];
@@ -102,6 +104,19 @@ impl Bias {
         ] {
             if value <= 0 || value % GRID_NM != 0 {
                 return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
+            }
+        }
+
+        // rule limits of the drawn mirror; the buses take the core's via2 from above
+        for (name, value, limit) in [
+            ("finger_width_nm", self.finger_width_nm, NARROWEST),
+            ("finger_length_nm", self.finger_length_nm, HV_GATE_LENGTH),
+            ("ring_gap_nm", self.ring_gap_nm, HV_DIFF_SPACE_TAP),
+            ("ring_width_nm", self.ring_width_nm, TAP_RING_MIN_WIDTH),
+            ("route_width_nm", self.route_width_nm, VIA2_LANDING),
+        ] {
+            if value < limit {
+                return fail(format!("{name} = {value} is below the {limit} nm that the rules allow"));
             }
         }
         let roles = [DUMMY, REFERENCE, OUT_Q1, OUT_Q2];

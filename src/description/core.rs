@@ -1,6 +1,7 @@
 use serde::{Deserialize, Serialize};
 
 use super::{check_name, fail, grid_nm, DescriptionError, GRID_NM};
+use crate::layout::rules::{HV_NWELL_ENCLOSE_NTAP, HV_NWELL_SPACE_PTAP, VIA2_LANDING};
 
 // CHOICE
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -35,6 +36,17 @@ impl Core {
         for (name, value) in [("spacing_nm", self.spacing_nm), ("route_width_nm", self.route_width_nm)] {
             if value <= 0 || value % GRID_NM != 0 {
                 return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
+            }
+        }
+
+        // The array's p+ ring faces the mirror's thick-oxide nwell, which reaches past the mirror's ring,
+        // and each route ends in a via2 across its width.
+        for (name, value, limit) in [
+            ("spacing_nm", self.spacing_nm, HV_NWELL_SPACE_PTAP + HV_NWELL_ENCLOSE_NTAP),
+            ("route_width_nm", self.route_width_nm, VIA2_LANDING),
+        ] {
+            if value < limit {
+                return fail(format!("{name} = {value} is below the {limit} nm that the rules allow"));
             }
         }
         Ok(())

@@ -391,6 +391,39 @@ mod tests {
     }
 
     #[test]
+    fn mirror_sizes_at_their_rule_limits() {
+        let at = |change: &dyn Fn(&mut Bias)| {
+            let mut mirror = bias(MIRROR);
+            change(&mut mirror);
+            mirror.validate()
+        };
+        at(&|m| m.finger_width_nm = 420).unwrap();
+        assert!(at(&|m| m.finger_width_nm = 415).unwrap_err().0.contains("finger_width_nm"));
+        at(&|m| m.finger_length_nm = 500).unwrap();
+        assert!(at(&|m| m.finger_length_nm = 495).unwrap_err().0.contains("finger_length_nm"));
+        at(&|m| m.ring_gap_nm = 270).unwrap();
+        assert!(at(&|m| m.ring_gap_nm = 265).unwrap_err().0.contains("ring_gap_nm"));
+        at(&|m| m.ring_width_nm = 410).unwrap();
+        assert!(at(&|m| m.ring_width_nm = 405).unwrap_err().0.contains("ring_width_nm"));
+        at(&|m| m.route_width_nm = 370).unwrap();
+        assert!(at(&|m| m.route_width_nm = 365).unwrap_err().0.contains("route_width_nm"));
+    }
+
+    #[test]
+    fn core_spacing_at_its_rule_limit() {
+        let mut core = tests_support::core();
+        core.spacing_nm = 760;
+        core.validate().unwrap();
+        core.spacing_nm = 755;
+        assert!(core.validate().unwrap_err().0.contains("spacing_nm"));
+        core.spacing_nm = 2000;
+        core.route_width_nm = 370;
+        core.validate().unwrap();
+        core.route_width_nm = 365;
+        assert!(core.validate().unwrap_err().0.contains("route_width_nm"));
+    }
+
+    #[test]
     fn cell_names_must_differ() {
         let mut sized = tests_support::sized();
         sized.core.cell = "magpie_bias".into();

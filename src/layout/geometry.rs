@@ -17,6 +17,8 @@ pub enum Layer {
     Nsdm,
     Psdm,
     Hvi,
+    Hvntm,
+    Npc,
     PnpMarker,
     Boundary,
 }
@@ -40,6 +42,8 @@ impl Layer {
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Hvi => (75, 20),
+            Layer::Hvntm => (125, 20),
+            Layer::Npc => (95, 20),
             Layer::PnpMarker => (82, 44),
             Layer::Boundary => (235, 4),
         }
@@ -110,6 +114,12 @@ impl Rect {
             self.x1.max(other.x1),
             self.y1.max(other.y1),
         )
+    }
+
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let (x0, y0) = (self.x0.max(other.x0), self.y0.max(other.y0));
+        let (x1, y1) = (self.x1.min(other.x1), self.y1.min(other.y1));
+        (x0 < x1 && y0 < y1).then(|| Rect::new(x0, y0, x1, y1))
     }
 
     pub fn contains(&self, x: i64, y: i64) -> bool {
@@ -187,6 +197,30 @@ impl Cell {
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
         assert!(x % GRID == 0 && y % GRID == 0, "{cell} placed off the grid");
         self.instances.push(Instance { cell: cell.into(), x, y });
+    }
+
+    /// Moves everything in the cell, shapes, labels and placed cells alike.
+    pub fn translate(&mut self, dx: i64, dy: i64) {
+        assert!(dx % GRID == 0 && dy % GRID == 0, "{} moved off the grid", self.name);
+        for (_, rect) in &mut self.shapes {
+            *rect = rect.shift(dx, dy);
+        }
+        for label in &mut self.labels {
+            label.rect = label.rect.shift(dx, dy);
+        }
+        for instance in &mut self.instances {
+            instance.x += dx;
+            instance.y += dy;
+        }
+    }
+
+    /// Bounding box of the cell's own shapes on one layer.
+    pub fn outline(&self, layer: Layer) -> Option<Rect> {
+        self.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, rect)| *rect).reduce(|sum, rect| sum.union(&rect))
+    }
+
+    pub fn label_rect(&self, text: &str) -> Option<Rect> {
+        self.labels.iter().find(|label| label.text == text).map(|label| label.rect)
     }
 }
 

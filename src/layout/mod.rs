@@ -1,5 +1,8 @@
 pub mod array;
+pub mod bias;
+pub mod core;
 pub mod geometry;
+pub mod mos;
 pub mod pnp;
 pub mod rules;
 

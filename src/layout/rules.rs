@@ -17,12 +17,41 @@ pub const PTAP_SPACE_NWELL: i64 = 130; // difftap.11
 pub const IMPLANT_ENCLOSE_DIFF: i64 = 125; // psd.5a, nsd.5a
 pub const IMPLANT_ENCLOSE_TAP: i64 = 125; // psd.5b, nsd.5b
 pub const IMPLANT_WIDTH: i64 = 380; // psd.1, nsd.1
+pub const IMPLANT_SPACE: i64 = 380; // psd.2, nsd.2
+pub const IMPLANT_SPACE_OPPOSITE: i64 = 130; // psd.7, nsd.7
+
+// THICK OXIDE
+pub const HVI_ENCLOSE_DIFF: i64 = 180; // hvdifftap.22
+pub const HV_NWELL_SPACE: i64 = 2000; // hvnwell.8, to any nwell on another net
+pub const HV_DIFF_WIDTH: i64 = 290; // hvdifftap.14
+pub const HV_DIFF_SPACE: i64 = 300; // hvdifftap.15a
+pub const HV_DIFF_SPACE_TAP: i64 = 270; // difftap.3, which Magic also holds for hv diff to hv tap
+pub const HV_NWELL_ENCLOSE_PDIFF: i64 = 330; // hvdifftap.17
+pub const HV_NWELL_ENCLOSE_NTAP: i64 = 330; // hvdifftap.19
+pub const HV_NWELL_SPACE_PTAP: i64 = 430; // hvdifftap.20
+pub const HV_GATE_LENGTH: i64 = 500; // hvpoly.13
+pub const HVNTM_WIDTH: i64 = 700; // hvntm.1
+pub const HVNTM_ENCLOSE_NDIFF: i64 = 185; // hvntm.3
+pub const GATE_WIDTH: i64 = 420; // difftap.2, channel width
+
+// POLY
+pub const POLY_SPACE: i64 = 210; // poly.2
+pub const DIFF_EXTEND_POLY: i64 = 250; // poly.7
+pub const POLY_EXTEND_DIFF: i64 = 130; // poly.8
 
 // LOCAL INTERCONNECT CONTACT
 pub const LICON_SIZE: i64 = 170; // licon.1
 pub const LICON_SPACE: i64 = 170; // licon.2
 pub const DIFF_ENCLOSE_LICON: i64 = 60; // licon.5c, applied on every side
 pub const TAP_ENCLOSE_LICON: i64 = 120; // licon.7, applied on every side
+pub const POLY_ENCLOSE_LICON: i64 = 80; // licon.8a, applied on every side
+pub const POLY_LICON_SPACE_PSDM: i64 = 110; // licon.9
+pub const LICON_SPACE_GATE: i64 = 55; // licon.11
+pub const POLY_LICON_SPACE_DIFF: i64 = 190; // licon.14
+pub const NPC_ENCLOSE_POLY_LICON: i64 = 100; // licon.15
+
+// NITRIDE POLY CUT
+pub const NPC_WIDTH: i64 = 270; // npc.1
 
 // LOCAL INTERCONNECT
 pub const LI_WIDTH: i64 = 170; // li.1
@@ -63,6 +92,10 @@ pub const MET3_SPACE: i64 = 300; // m3.2
 /// Narrowest tap ring that still takes a licon with its enclosure.
 pub const TAP_RING_MIN_WIDTH: i64 = LICON_SIZE + 2 * TAP_ENCLOSE_LICON;
 
+/// Narrowest metal 1 that lands a via1, and metal 2 that lands a via2.
+pub const VIA1_LANDING: i64 = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1;
+pub const VIA2_LANDING: i64 = VIA2_SIZE + 2 * MET2_ENCLOSE_VIA2;
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -75,7 +108,12 @@ mod tests {
             LICON_SPACE, DIFF_ENCLOSE_LICON, TAP_ENCLOSE_LICON, LI_WIDTH, LI_SPACE, LI_ENCLOSE_LICON,
             MCON_SIZE, MCON_SPACE, MET1_ENCLOSE_MCON, MET1_WIDTH, MET1_SPACE, MET1_WIDE, MET1_WIDE_SPACE, VIA1_SIZE, VIA1_SPACE,
             MET1_ENCLOSE_VIA1, MET2_ENCLOSE_VIA1, MET2_WIDTH, MET2_SPACE, VIA2_SIZE, VIA2_SPACE,
-            MET2_ENCLOSE_VIA2, MET3_ENCLOSE_VIA2, MET3_WIDTH, MET3_SPACE,
+            MET2_ENCLOSE_VIA2, MET3_ENCLOSE_VIA2, MET3_WIDTH, MET3_SPACE, POLY_SPACE, DIFF_EXTEND_POLY,
+            POLY_EXTEND_DIFF, POLY_ENCLOSE_LICON, POLY_LICON_SPACE_PSDM, LICON_SPACE_GATE, POLY_LICON_SPACE_DIFF,
+            NPC_ENCLOSE_POLY_LICON, NPC_WIDTH, IMPLANT_SPACE, IMPLANT_SPACE_OPPOSITE, 
+            HVI_ENCLOSE_DIFF, HV_NWELL_SPACE, HV_DIFF_WIDTH, HV_DIFF_SPACE, HV_DIFF_SPACE_TAP,
+            HV_NWELL_ENCLOSE_PDIFF, HV_NWELL_ENCLOSE_NTAP, HV_NWELL_SPACE_PTAP,
+            HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }
