@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "guard_rings.py"
 MAKER = ROOT / "tests" / "cases" / "guard_rings" / "make_cases.py"
-BUILT = ROOT / "build" / "views" / "gds" / "magpie_pnp_array.gds"
+BUILT = ROOT / "build" / "views" / "gds"
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 PASS = 0
@@ -130,6 +130,17 @@ class TestGuardRings(unittest.TestCase):
     def test_pfet_in_p_ring_fails(self):
         self.assertMissing("pfet_p_ring.gds")
 
+    def test_pfet_group_in_n_ring_passes(self):
+        lines = group_lines(self.assertStatus("pfet_group_ring.gds", PASS))
+        self.assertEqual(len(lines), 1, lines)
+        self.assertIn("3 pfets", lines[0])
+        self.assertIn("n+ ring present", lines[0])
+
+    def test_pfet_group_with_one_side_removed_fails(self):
+        output = self.assertMissing("pfet_group_open.gds")
+        self.assertIn("3 pfets", output)
+        self.assertIn("no closed n+ tap ring", output)
+
     def test_nfets_at_cluster_distance_form_one_group(self):
         lines = group_lines(self.assertStatus("nfets_3000.gds", PASS))
         self.assertEqual(len(lines), 1, lines)
@@ -178,13 +189,27 @@ class TestGuardRings(unittest.TestCase):
         self.assertStatus("empty.gds", ERROR)
 
 
-class TestBuiltArray(unittest.TestCase):
-    def test_project_array_passes(self):
-        self.assertTrue(BUILT.is_file(), f"{BUILT} has not been built, run make views first")
-        code, output = run_check(BUILT)
+class TestBuiltCells(unittest.TestCase):
+    def check_built(self, cell, *verdicts):
+        path = BUILT / f"{cell}.gds"
+        self.assertTrue(path.is_file(), f"{path} has not been built, run make views first")
+        code, output = run_check(path)
         self.assertEqual(code, PASS, output)
-        self.assertIn("p+ ring present", output)
+        for verdict in verdicts:
+            self.assertIn(verdict, output)
         self.assertNotIn("guard ring missing", output)
+        return output
+
+    def test_project_array_passes(self):
+        self.check_built("magpie_pnp_array", "p+ ring present")
+
+    def test_project_mirror_passes(self):
+        output = self.check_built("magpie_bias", "n+ ring present")
+        self.assertEqual(len(group_lines(output)), 1, output)
+
+    def test_project_core_passes(self):
+        output = self.check_built("magpie_dveb_core", "p+ ring present", "n+ ring present")
+        self.assertEqual(len(group_lines(output)), 2, output)
 
 
 if __name__ == "__main__":

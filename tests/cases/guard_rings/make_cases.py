@@ -99,26 +99,30 @@ def pnp_array(sheet, x, y, columns=3, rows=3, bare_unit=None):
 
 # GUARD RING
 
-def guard_ring(sheet, inner, kind="p", width=500, no_licon=(), no_li=(), licon_off=(), cut=False):
+def guard_ring(sheet, inner, kind="p", width=500, no_licon=(), no_li=(), licon_off=(), cut=False, removed=()):
     outer = inner.enlarged(width, width)
     implant = "psdm" if kind == "p" else "nsdm"
-
-    tap = frame(outer, inner)
-    if cut:
-        # 5 nm gap across the right side, between two licons
-        y = inner.bottom + 800
-        tap -= db.Region(db.Box(inner.right, y, outer.right, y + 5))
-    sheet.add("tap", tap)
-    sheet.add(implant, frame(outer.enlarged(IMPLANT, IMPLANT), inner.enlarged(-IMPLANT, -IMPLANT)))
-    if kind == "n":
-        sheet.add("nwell", frame(outer.enlarged(400, 400), inner.enlarged(-400, -400)))
-
     strips = {
         "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
         "top": db.Box(outer.left, inner.top, outer.right, outer.top),
         "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
         "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
     }
+
+    tap = frame(outer, inner)
+    if cut:
+        # 5 nm gap across the right side, between two licons
+        y = inner.bottom + 800
+        tap -= db.Region(db.Box(inner.right, y, outer.right, y + 5))
+    for side in removed:
+        tap -= db.Region(strips[side])
+    sheet.add("tap", tap)
+    sheet.add(implant, frame(outer.enlarged(IMPLANT, IMPLANT), inner.enlarged(-IMPLANT, -IMPLANT)))
+    if kind == "n":
+        sheet.add("nwell", frame(outer.enlarged(400, 400), inner.enlarged(-400, -400)))
+
+    no_li = tuple(no_li) + tuple(removed)
+    no_licon = tuple(no_licon) + tuple(removed)
     for side, strip in strips.items():
         if side not in no_li:
             sheet.add("li", strip)
@@ -196,6 +200,17 @@ def spaced_nfets(path, gap):
     sheet.write(path)
 
 
+def pfet_group(path, removed=()):
+    # three stacked pfets in one nwell, as in the mirror
+    sheet = Sheet()
+    area = db.Box()
+    for y in (0, 2800, 5600):
+        area += mosfet(sheet, 0, y, "p")
+    sheet.add("nwell", area.enlarged(1800, 1800))
+    guard_ring(sheet, area.enlarged(1000, 1000), kind="n", removed=removed)
+    sheet.write(path)
+
+
 def extra_case(path, layer, box):
     sheet = Sheet()
     area = pnp_array(sheet, 0, 0)
@@ -258,6 +273,8 @@ def main():
     mos_case(folder / "nfet_no_ring.gds", ring=False)
     mos_case(folder / "pfet_n_ring.gds", kind="p", ring_kind="n")
     mos_case(folder / "pfet_p_ring.gds", kind="p", ring_kind="p")
+    pfet_group(folder / "pfet_group_ring.gds")
+    pfet_group(folder / "pfet_group_open.gds", removed=("right",))
     spaced_nfets(folder / "nfets_3000.gds", 3000)
     spaced_nfets(folder / "nfets_3005.gds", 3005)
 

@@ -25,7 +25,7 @@ The tool itself:
     magpie size designs/frontend.toml      # writes build/views/frontend.sized.toml and a sizing report
     magpie views designs/frontend.sized.toml   # writes build/views/{cells,gds,lef}/CELL.*
 
-A description with an unknown key, a missing value, a zero or negative size, a length off the 5 nm grid, a kit other than sky130 or a ring too narrow for its contacts is refused with one error line and exit status 2, and no file is written. Every view is written through a temporary name, so a failed run leaves nothing half written.
+A description with an unknown key, a missing value, a zero or negative size, a length off the 5 nm grid, a kit other than sky130, a ring too narrow for its contacts or a mirror or core size below its rule limit is refused with one error line and exit status 2, and no file is written. Every view is written through a temporary name, so a failed run leaves nothing half written.
 
 ## Tools the project needs
 
@@ -47,6 +47,38 @@ A description with an unknown key, a missing value, a zero or negative size, a l
 | E2 | met3, bottom edge | emitters of Q2 (the eight outer units), joined by a met2 loop |
 | VSS | met1, left side of the guard ring | bases, collectors and guard ring |
 
+## The bias mirror
+
+`magpie_bias` is the 8:1 mirror of sky130_fd_pr__pfet_g5v0d10v5 fingers, drawn by our own thick-oxide MOS generator (src/layout/mos.rs) at the sized finger width and length. Each letter of the placement is one finger, and the fingers are stacked in one column in placement order, the first at the bottom. Each gate is contacted in a row above its own diffusion and the poly of neighbouring fingers stays apart, so a dummy can sit anywhere in the column. Drains face the output buses on the left and sources face the ring on the right. Every output strap runs to the outermost bus, so the A and B drains see the same wire. A closed, contacted n+ ring on VDD surrounds the fingers, and the n-well and the thick-oxide marker (hvi 75/20) both end 0.33 µm outside the ring.
+
+| Letter | Drain | Gate | Source and body |
+|---|---|---|---|
+| D | VDD | VDD | VDD |
+| R | IREF | IREF | VDD |
+| A | IO1 | IREF | VDD |
+| B | IO2 | IREF | VDD |
+
+| Port | Layer | Description |
+|---|---|---|
+| VDD | met1, right side of the ring | sources, n-well, dummies and ring |
+| IREF | met2, top edge | reference current in, gates and reference drains |
+| IO1 | met2, top edge | drains of the A fingers, to Q1 |
+| IO2 | met2, bottom edge | drains of the B fingers, to Q2 |
+
+The three buses run the full height of the cell, so each can also be reached at the other edge.
+
+## The DC core
+
+`magpie_dveb_core` places the PNP array on the left and the mirror on the right, with their rings spacing_um apart and both cells centred on one line. The spacing must be at least 0.76 µm, which keeps the array's p+ ring 0.43 µm from the mirror's thick-oxide n-well (hvdifftap.20). E1 leaves the top edge of the array on met3 and turns onto IO1, and E2 leaves the bottom edge and turns onto IO2. Both routes go on to the edges of the block as ports. The netlist instantiates the two cells, whose subcircuits come from their own cell files, and signoff's LVS flattens them.
+
+| Port | Layer | Description |
+|---|---|---|
+| VDD | met1, right side of the mirror's ring | supply |
+| VSS | met1, left side of the array's ring | bases, collectors and guard ring |
+| IREF | met2, top edge | reference current in |
+| E1 | met3, top edge | emitter of Q1 and output of the A fingers |
+| E2 | met3, bottom edge | emitters of Q2 and output of the B fingers |
+
 ## Results
 
 | Figure | Value | Run |
@@ -55,7 +87,9 @@ A description with an unknown key, a missing value, a zero or negative size, a l
 | Straight-line residual of DC ΔVEB, after RC extraction | 0.0437 to 0.0441 °C, worst at ss | the same run, row array_linearity |
 | Area of magpie_pnp_array | 503.1 µm² (22.43 x 22.43 µm) | the same run |
 | ΔVEB swing over 0 to 100 °C, VT·ln(64) | 35.84 mV against the published 36.3 mV (−0.46 mV, −1.3 %) | `magpie size designs/frontend.toml` |
-| Time to write the array's SPICE, GDS and LEF | 5 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.107 s for 20 runs on this machine |
+| Area of magpie_bias | 1641.7 µm² (23.41 x 70.13 µm), 22 fingers of W = 2.25 µm and L = 18 µm | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef`, 2026-12-22 |
+| Area of magpie_dveb_core | 3323.1 µm² (47.385 x 70.13 µm) | the same run |
+| Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
 
@@ -79,7 +113,7 @@ The check prints one line per group and "guard ring missing" for a group without
 | 1 | at least one group has no ring that counts |
 | 2 | the check could not run, or found a device that it cannot place in a group (missing, empty or garbled GDS, no devices, a gate outside hvi, an NPN marker, a PNP marker without an n-well island) |
 
-Its self-test cases are drawn at test time by tests/cases/guard_rings/make_cases.py, and `make guard-ring-tests` runs them together with the check on the built array.
+Its self-test cases are drawn at test time by tests/cases/guard_rings/make_cases.py, and `make guard-ring-tests` runs them together with the check on the built array, mirror and core.
 
 ### DC bench of the PNP array
 
