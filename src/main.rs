@@ -70,7 +70,7 @@ fn draw(sized_path: &Path, out: &Path) -> Result<()> {
     let mut written = Vec::new();
     for cell in blocks::frontend(&sized, &source) {
         let gds = views::gds(&cell.library)?;
-        let lef = views::lef(&cell.library, &cell.ground, &cell.power)?;
+        let lef = views::lef(&cell.library, &cell.ground, &cell.power, &source)?;
         written.push((views::ViewPaths::new(out, &cell.name), cell.spice, gds, lef));
     }
     for (paths, spice, gds, lef) in &written {
