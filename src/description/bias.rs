@@ -107,7 +107,7 @@ impl Bias {
             }
         }
 
-        // rule limits of the drawn mirror; the buses take the core's via2 from above
+        // rule limits of the drawn mirror, whose buses also take the core's via2
         for (name, value, limit) in [
             ("finger_width_nm", self.finger_width_nm, NARROWEST),
             ("finger_length_nm", self.finger_length_nm, HV_GATE_LENGTH),
