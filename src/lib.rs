@@ -4,6 +4,7 @@ pub mod gmid;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod ngspice;
 pub mod physics;
 pub mod predict;
 pub mod sizing;
