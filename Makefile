@@ -48,3 +48,7 @@ bench-tests:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc
 
 test: cargo-test guard-rings guard-ring-tests bench-tests signoff
+
+# TABLES
+gmid: $(MAGPIE)
+	$(MAGPIE) gmid designs/gmid.toml --out build/gmid

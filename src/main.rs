@@ -23,6 +23,9 @@ enum Command {
         config: PathBuf,
         #[arg(long, default_value = "build/gmid")]
         out: PathBuf,
+        /// ngspice runs at once; one per core when not given
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Size a block from its description and write NAME.sized.toml
     Size {
@@ -87,7 +90,7 @@ fn draw(sized_path: &Path, out: &Path) -> Result<()> {
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let result = match &arguments.command {
-        Command::Gmid { config, out } => gmid::build(config, out),
+        Command::Gmid { config, out, jobs } => gmid::build_jobs(config, out, *jobs),
         Command::Size { design, out, gmid } => size(design, out, gmid),
         Command::Views { sized, out } => draw(sized, out),
     };
