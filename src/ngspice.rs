@@ -1,4 +1,3 @@
-// Batch runs of ngspice: one process, one folder and one thread per run.
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};

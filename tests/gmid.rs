@@ -1,5 +1,3 @@
-// `magpie gmid` end to end: reduced tables built with ngspice and the kit, then held
-// against a second, direct simulation at points between the grid's.
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};

@@ -1,4 +1,3 @@
-// `magpie gmid`: the ngspice runs behind the tables, and the writing of the tables.
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};

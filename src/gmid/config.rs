@@ -1,4 +1,3 @@
-// The typed configuration of `magpie gmid` (designs/gmid.toml).
 use std::path::Path;
 
 use anyhow::{bail, Result};

@@ -1,5 +1,3 @@
-// Interpolation inside a table grid; nothing here extrapolates.
-
 /// Grid points that one interpolation uses: at most four neighbours of x, all inside one bin.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Axis {

@@ -1,4 +1,3 @@
-// gm/ID and PNP tables: built by `magpie gmid` with ngspice, read by sizing.
 use std::path::Path;
 
 use anyhow::{bail, Context, Result};

@@ -1,4 +1,3 @@
-// Table files: what they hold, how they are written and how every line is checked on reading.
 use std::fmt::Write as _;
 use std::path::Path;
 

@@ -5,6 +5,14 @@ use crate::description::PnpArray;
 
 pub const UNIT_CELL: &str = "magpie_pnp_unit";
 
+/// Outer edge of the array's guard ring, from the sizes alone, so a cell above can place the array
+/// the same way whether or not the ring is drawn.
+pub fn ring_outline(array: &PnpArray) -> Rect {
+    let pitch = PnpUnit::new(array.emitter_side_nm()).pitch();
+    let margin = array.ring_gap_nm + array.ring_width_nm + IMPLANT_ENCLOSE_TAP;
+    Rect::new(margin, margin, margin + 3 * pitch, margin + 3 * pitch).grow(array.ring_gap_nm + array.ring_width_nm)
+}
+
 /// The common-centroid PNP array with its substrate guard ring.
 pub fn draw(array: &PnpArray) -> Library {
     let unit = PnpUnit::new(array.emitter_side_nm());
@@ -87,6 +95,13 @@ mod tests {
         assert_eq!(top.shapes.iter().filter(|(layer, _)| *layer == Layer::Tap).count(), 4);
         let labels: Vec<_> = top.labels.iter().map(|label| label.text.as_str()).collect();
         assert_eq!(labels, ["E1", "E2", "VSS"]);
+    }
+
+    #[test]
+    fn ring_outline_is_the_drawn_ring() {
+        let sized = array(["222", "212", "222"]);
+        let library = draw(&sized);
+        assert_eq!(library.top().outline(Layer::Tap), Some(ring_outline(&sized)));
     }
 
     #[test]

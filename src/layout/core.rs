@@ -17,7 +17,7 @@ pub fn draw(core: &Core, pnp_array: &PnpArray, mirror: &Bias) -> Library {
 
     // PLACEMENT
     // The rings stand spacing_nm apart and the two cells share one centre line.
-    let array_ring = array_cell.outline(Layer::Tap).expect("array ring");
+    let array_ring = array::ring_outline(pnp_array);
     let bias_ring = bias_cell.outline(Layer::Tap).expect("mirror ring");
     let bias_x = array_ring.x1 + core.spacing_nm - bias_ring.x0;
     let array_height = array_library.bounding_box(array_cell).height();
