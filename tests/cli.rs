@@ -154,3 +154,42 @@ fn gate_under_the_thick_oxide_length_writes_no_view() {
     assert_eq!(files_under(&out), vec![sized_path]);
     fs::remove_dir_all(out).unwrap();
 }
+
+// COMPARE
+fn compare_with(name: &str, values: &str, pending: &str) -> Output {
+    let out = scratch(name);
+    let values_path = out.join("values.csv");
+    let pending_path = out.join("pending");
+    fs::write(&values_path, values).unwrap();
+    fs::write(&pending_path, pending).unwrap();
+    let tables = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid");
+    let output = magpie(&[
+        "compare",
+        committed_sized().to_str().unwrap(),
+        "--values",
+        values_path.to_str().unwrap(),
+        "--pending",
+        pending_path.to_str().unwrap(),
+        "--gmid",
+        tables.to_str().unwrap(),
+    ]);
+    fs::remove_dir_all(out).unwrap();
+    output
+}
+
+#[test]
+fn compare_without_a_figure_fails() {
+    // the core's rows at tt only, so every figure of ss and ff is missing
+    let values = "row,where,value,unit,netlist\ncore_dveb,tt temp=0 vdd=2.5,99.3,mV,layout\n";
+    let output = compare_with("compare-missing", values, "");
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{error}");
+    assert!(error.contains("no figure of row core_dveb"), "{error}");
+}
+
+#[test]
+fn compare_with_a_garbled_values_file_fails() {
+    let output = compare_with("compare-garbled", "row,where,value,unit,netlist\ncore_dveb,tt temp=0 vdd=2.5,lots,mV,layout\n", "");
+    assert_eq!(output.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("not a number"));
+}
