@@ -37,8 +37,11 @@ that will carry its test.
        run in three, and left out the PNP BF and the switch path.
      - Fails CI runs at random
      - Design to σ ≤ 0.5 °C with every part budgeted, mirror units of about 72 to 81 µm².
-     - Not built yet. The mirror part runs 200 or more samples on the schematic and records σ in
-       doc/; ``make mc400`` follows with the front end.
+     - ``make mismatch-study``, 300 samples of the DC core on its schematic (2026-12-22): σ of DC ΔVEB
+       0.485 °C, recorded in doc/dveb_core.rst with the command. The 40 fixed seeds then stand as the
+       row core_mismatch on the extracted core (0.366 °C). The sampled figure and ``make mc400`` come
+       with the front end. Note that the DC part alone takes most of the 0.5 °C, so the switch path
+       has about 0.12 °C left instead of 0.2 °C.
    * - DR-4
      - Every ngspice process spends 7 to 9 s loading the library, and separate benches summed to
        about 26 minutes before faults.
@@ -110,3 +113,51 @@ it, and its part is not built yet.
        simulated ΔVEB and noise compared at stated tolerances.
      - Not built yet. It stays on signoff/pending under ``predict:dveb``, ``predict:noise`` and
        ``unbuilt:tg_sampler`` until the TG sampler part brings that bench.
+
+Review of the changed plan
+--------------------------
+
+One more review read the statement of work, the specification, the plan after SR-1 and the sign-off
+command's fault, spec-table and sim code, and showed the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - trnoise does not repeat from run to run, and the RMS of 50 samples scatters by 10 %, so an
+       exact noise prediction falls outside its 20 % tolerance in 4.6 % of CI runs.
+     - CI fails at random on a correct design
+     - At least 200 samples in CI, and the two-run check with 900 samples each outside CI.
+     - Not built yet. It comes with the noise part (``unbuilt:noise_study`` on signoff/pending).
+   * - DR-11
+     - signoff records only the figures that a row reads, so ``magpie compare`` could not find a
+       DC ΔVEB at 0 or 100 °C and would fail a correct design or skip the test.
+     - CI fails on a correct design, or the test is skipped
+     - Every compared figure has a row of our own at the points of the comparison.
+     - For the DC core, the stretch row core_dveb records DC ΔVEB at 0, 27 and 100 °C and
+       core_mismatch its sigma. ``magpie compare`` fails on a missing figure and on a garbled values
+       file (tests/cli.rs, ``compare_without_a_figure_fails`` and
+       ``compare_with_a_garbled_values_file_fails``, and the unit tests in src/compare.rs). The rows
+       of the sampled front end come with it.
+   * - DR-12
+     - Faults aimed at binding rows re-run them at all their points on one core, about 21 minutes
+       against 6 planned.
+     - CI over 60 minutes
+     - Such faults aim at rows of our own at one point with the specification's limits.
+     - Not built yet. The two faults that aim at rows come with the linearity bench and the whole
+       front end.
+   * - DR-13
+     - A doubled Ron model sizes the TG twice as wide, and the doubled prediction at the new width
+       matches the simulation, so compare sees no miss.
+     - Fault not caught
+     - Compare predicts at the sizes of the sized description that drew the compared netlist and never
+       sizes afresh.
+     - ``magpie compare`` reads the committed sized description and only predicts from it
+       (src/compare.rs, ``core_predictions``). The test with a sized description that differs from the
+       netlist and the ``ron_prediction_doubled`` fault come with the TG sampler.

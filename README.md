@@ -9,7 +9,7 @@ The Rust tool `magpie` reads one typed description of a block (designs/frontend.
 On a fresh machine:
 
     make            # size, draw the views and run signoff on designs/frontend.toml
-    make test       # every test: cargo, the guard-ring check, the bench self-tests, then signoff
+    make test       # every test: the tables, cargo, the guard-ring check, the bench self-tests, signoff, then magpie compare
 
 Other targets:
 
@@ -20,12 +20,17 @@ Other targets:
 | `make gmid` | builds the tool and runs `magpie gmid designs/gmid.toml --out build/gmid`, the gm/ID and PNP tables that sizing reads |
 | `make guard-rings` | runs checks/guard_rings.py on every GDS under build/views/gds |
 | `make signoff` | `signoff run signoff/magpie.toml` |
+| `make predict` | prints the tool's predictions at the committed sizes |
+| `make compare` | holds the predictions against the figures of the last signoff run (build/signoff/magpie/spec/values.csv) |
+| `make mismatch-study` | 300 mismatch samples of the DC core on its schematic, outside CI (doc/dveb_core.rst) |
 
 The tool itself:
 
     magpie size designs/frontend.toml      # writes build/views/frontend.sized.toml and a sizing report
     magpie views designs/frontend.sized.toml   # writes build/views/{cells,gds,lef}/CELL.*
     magpie gmid designs/gmid.toml --out build/gmid [--jobs N]   # the tables, N ngspice runs at once (one per core)
+    magpie predict designs/frontend.sized.toml     # predicted DC ΔVEB, swing and mismatch of the DC core
+    magpie compare designs/frontend.sized.toml     # the same against signoff's figures
 
 A description with an unknown key, a missing value, a zero or negative size, a length off the 5 nm grid, a kit other than sky130, a ring too narrow for its contacts or a mirror or core size below its rule limit is refused with one error line and exit status 2, and no file is written. Every view is written through a temporary name, so a failed run leaves nothing half written.
 
@@ -180,8 +185,13 @@ a 1 µA reference.
 | Straight-line residual of DC ΔVEB, after RC extraction | 0.0437 to 0.0441 °C, worst at ss | the same run, row array_linearity |
 | Area of magpie_pnp_array | 503.1 µm² (22.43 x 22.43 µm) | the same run |
 | ΔVEB swing over 0 to 100 °C, VT·ln(64) | 35.84 mV against the published 36.3 mV (−0.46 mV, −1.3 %) | `magpie size designs/frontend.toml` |
-| Area of magpie_bias | 1641.7 µm² (23.41 x 70.13 µm), 22 fingers of W = 2.25 µm and L = 18 µm | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef`, 2026-12-22 |
-| Area of magpie_dveb_core | 3323.1 µm² (47.385 x 70.13 µm) | the same run |
+| Mirror finger from `magpie size` | W = 1.0 µm, L = 18 µm, two fingers per unit, predicted σ of DC ΔVEB 0.425 °C | `magpie size designs/frontend.toml`, 2026-12-22 |
+| Supply current of magpie_dveb_core, after RC extraction | 9.995 to 10.095 µA over tt, ss, ff, 0 to 100 °C and 2.5 to 3.6 V (limit 25 µA) | `make test` (signoff run, row core_supply_current), 2026-12-22 |
+| σ of DC ΔVEB at tt, 27 °C, 2.5 V, after RC extraction | 0.366 °C over 40 fixed seeds | the same run, row core_mismatch |
+| σ of DC ΔVEB on the schematic | 0.485 °C over 300 samples | `make mismatch-study`, 2026-12-22 |
+| DC ΔVEB of the core, predicted against ngspice | −0.13 to −0.19 % at tt, ss and ff, 0, 27 and 100 °C (tolerance 0.5 %) | `make compare` after the same run |
+| Area of magpie_bias | 998.0 µm² | the same run |
+| Area of magpie_dveb_core | 2020 µm² | the same run |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
@@ -219,6 +229,28 @@ benches/array_dc.sp drives `magpie_pnp_array` with ideal current sources, 8 µA 
 | `dveb25_mv` | ΔVEB at 25 °C | mV |
 
 A failed step prints an error line and no figures, and signoff voids the run. This covers an ngspice error, a missing vector, a NaN and an emitter outside 0.2 to 1.2 V (ngspice solves a floating emitter to near 0 V without an error). The self-test (`make bench-tests`) runs the bench on stand-in cells with closed-form answers, on failed and garbled decks, and once on nine kit units at tt, where the sweep is compared with separate `.temp` runs.
+
+### DC bench of the core
+
+benches/core_dc.sp drives `magpie_dveb_core` from `{vdd}` and an ideal 1 µA sink on IREF and reads one operating point.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `idd_ua` | current drawn from VDD, reference branch included | µA |
+| `dc_dveb_mv` | V(E1) − V(E2) | mV |
+| `dveb_degc` | ΔVEB divided by (k/q)·ln 64 = 0.358384 mV | °C |
+
+A run with an emitter outside 0.2 to 1.2 V or IREF not between the rails prints an error line and no figures, because a dead mirror would otherwise meet the supply-current row. The self-test runs it on stand-ins with hand-worked answers (13.0 µA, 25.1 µA just past the row, ΔVEB of both signs), on a dead mirror, an open reference and garbled decks, and once on the kit at tt.
+
+### Predictions
+
+`magpie compare` predicts at the sizes of the committed sized description, never sizing afresh, and holds each figure against the row that records it. A figure outside its tolerance must stand on signoff/pending as a `predict:` row. The command exits with status 2 on an unlisted miss, on a listed row that agrees again and on a missing or garbled figure.
+
+| Prediction | Row | Tolerance |
+|---|---|---|
+| DC ΔVEB of the core at 0, 27 and 100 °C, each corner | core_dveb | 0.5 % |
+| ΔVEB swing over 0 to 100 °C, each corner | core_dveb | 1 % |
+| σ of DC ΔVEB at tt, 27 °C, 2.5 V | core_mismatch | 25 % (our own, 2.2 standard deviations of a 40-sample σ) |
 
 ## Planted faults
 
