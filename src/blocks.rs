@@ -17,24 +17,27 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
     let array = &sized.pnp_array;
     let mirror = &sized.bias;
     let dveb = &sized.core;
+    let array_library = array::draw(array);
+    let bias_library = bias::draw(mirror);
+    let core_library = core::draw(dveb, array, &array_library, &bias_library);
     vec![
         CellViews {
             name: array.cell.clone(),
-            library: array::draw(array),
+            library: array_library,
             spice: netlist::pnp_array(array).to_spice(source),
             ground: vec!["VSS"],
             power: vec![],
         },
         CellViews {
             name: mirror.cell.clone(),
-            library: bias::draw(mirror),
+            library: bias_library,
             spice: netlist::bias(mirror).to_spice(source),
             ground: vec![],
             power: vec!["VDD"],
         },
         CellViews {
             name: dveb.cell.clone(),
-            library: core::draw(dveb, array, mirror),
+            library: core_library,
             spice: netlist::dveb_core(dveb, array, mirror).to_spice(source),
             ground: vec!["VSS"],
             power: vec!["VDD"],

@@ -1,6 +1,6 @@
 use serde::{Deserialize, Serialize};
 
-use super::{check_name, fail, grid_nm, positive, DescriptionError, GRID_NM};
+use super::{check_name, fail, grid_nm, lengths_on_grid, positive, DescriptionError};
 
 /// Substrate PNPs that the unit generator can draw, with their emitter side in nm.
 pub const PNP_DEVICES: &[(&str, i64)] = &[("sky130_fd_pr__pnp_05v5_W3p40L3p40", 3400)];
@@ -95,15 +95,11 @@ impl PnpArray {
         check_name("pnp cell", &self.cell)?;
         check_device(&self.device)?;
         positive("density_ratio", self.density_ratio)?;
-        for (name, value) in [
+        lengths_on_grid(&[
             ("ring_gap_nm", self.ring_gap_nm),
             ("ring_width_nm", self.ring_width_nm),
             ("route_width_nm", self.route_width_nm),
-        ] {
-            if value <= 0 || value % GRID_NM != 0 {
-                return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
-            }
-        }
+        ])?;
         let square = self.placement.len() == 3 && self.placement.iter().all(|row| row.len() == 3);
         if !square || self.placement.iter().any(|row| row.chars().any(|c| !"012".contains(c))) {
             return fail("placement must be three rows of three of 0, 1 and 2");

@@ -1,6 +1,6 @@
 use serde::{Deserialize, Serialize};
 
-use super::{check_name, fail, grid_nm, positive, DescriptionError, GRID_NM};
+use super::{check_name, fail, grid_nm, lengths_on_grid, positive, DescriptionError};
 use crate::layout::mos::NARROWEST;
 use crate::layout::rules::{HV_DIFF_SPACE_TAP, HV_GATE_LENGTH, TAP_RING_MIN_WIDTH, VIA2_LANDING};
 
@@ -97,17 +97,13 @@ impl Bias {
         check_name("bias cell", &self.cell)?;
         check_device(&self.device)?;
         positive("reference_current_ua", self.reference_current_ua)?;
-        for (name, value) in [
+        lengths_on_grid(&[
             ("finger_width_nm", self.finger_width_nm),
             ("finger_length_nm", self.finger_length_nm),
             ("ring_gap_nm", self.ring_gap_nm),
             ("ring_width_nm", self.ring_width_nm),
             ("route_width_nm", self.route_width_nm),
-        ] {
-            if value <= 0 || value % GRID_NM != 0 {
-                return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
-            }
-        }
+        ])?;
 
         // rule limits of the drawn mirror, whose buses also take the core's via2
         for (name, value, limit) in [

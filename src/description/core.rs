@@ -1,6 +1,6 @@
 use serde::{Deserialize, Serialize};
 
-use super::{check_name, fail, grid_nm, DescriptionError, GRID_NM};
+use super::{check_name, fail, grid_nm, lengths_on_grid, DescriptionError};
 use crate::layout::rules::{HV_NWELL_ENCLOSE_NTAP, HV_NWELL_SPACE_PTAP, VIA2_LANDING};
 
 // CHOICE
@@ -33,11 +33,7 @@ impl CoreChoice {
 impl Core {
     pub fn validate(&self) -> Result<(), DescriptionError> {
         check_name("core cell", &self.cell)?;
-        for (name, value) in [("spacing_nm", self.spacing_nm), ("route_width_nm", self.route_width_nm)] {
-            if value <= 0 || value % GRID_NM != 0 {
-                return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
-            }
-        }
+        lengths_on_grid(&[("spacing_nm", self.spacing_nm), ("route_width_nm", self.route_width_nm)])?;
 
         // The array's p+ ring faces the mirror's thick-oxide nwell, which reaches past the mirror's ring,
         // and each route ends in a via2 across its width.

@@ -108,6 +108,16 @@ pub(crate) fn positive(name: &str, value: f64) -> Result<(), DescriptionError> {
     }
 }
 
+/// Sized lengths in nm, each positive and on the grid.
+pub(crate) fn lengths_on_grid(lengths: &[(&str, i64)]) -> Result<(), DescriptionError> {
+    for (name, value) in lengths {
+        if *value <= 0 || value % GRID_NM != 0 {
+            return fail(format!("{name} = {value} must be positive and on the {GRID_NM} nm grid"));
+        }
+    }
+    Ok(())
+}
+
 /// A length in um that lies on the 5 nm grid, in nm.
 pub fn grid_nm(name: &str, micrometres: f64) -> Result<i64, DescriptionError> {
     positive(name, micrometres)?;

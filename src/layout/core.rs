@@ -1,16 +1,15 @@
 use super::geometry::{contact_array, snap_down, Cell, Layer, Library, Rect};
 use super::rules::*;
-use super::{array, bias};
-use crate::description::{Bias, Core, PnpArray};
+use super::array;
+use crate::description::{Core, PnpArray};
 
 fn port(cell: &Cell, text: &str) -> Rect {
     cell.label_rect(text).unwrap_or_else(|| panic!("{} has no {text} port", cell.name))
 }
 
 /// The PNP array on the left and the mirror on the right, each output routed to its emitter on met3.
-pub fn draw(core: &Core, pnp_array: &PnpArray, mirror: &Bias) -> Library {
-    let array_library = array::draw(pnp_array);
-    let bias_library = bias::draw(mirror);
+/// The two children come already drawn, so the block reuses the libraries of their own cells.
+pub fn draw(core: &Core, pnp_array: &PnpArray, array_library: &Library, bias_library: &Library) -> Library {
     let array_cell = array_library.top();
     let bias_cell = bias_library.top();
     let route = core.route_width_nm;
@@ -27,7 +26,7 @@ pub fn draw(core: &Core, pnp_array: &PnpArray, mirror: &Bias) -> Library {
 
     let mut top = Cell::new(&core.cell);
     top.place(&pnp_array.cell, 0, array_y);
-    top.place(&mirror.cell, bias_x, bias_y);
+    top.place(&bias_cell.name, bias_x, bias_y);
     let in_array = |rect: Rect| rect.shift(0, array_y);
     let in_bias = |rect: Rect| rect.shift(bias_x, bias_y);
     let array_box = in_array(array_library.bounding_box(array_cell));
@@ -90,11 +89,16 @@ pub fn draw(core: &Core, pnp_array: &PnpArray, mirror: &Bias) -> Library {
 mod tests {
     use super::*;
     use crate::description::tests_support::{array, bias, core, MIRROR};
+    use crate::description::Bias;
+
+    fn draw_all(core: &Core, pnp_array: &PnpArray, mirror: &Bias) -> Library {
+        draw(core, pnp_array, &array::draw(pnp_array), &crate::layout::bias::draw(mirror))
+    }
 
     fn library(width: i64, placement: &str) -> Library {
         let mut mirror = bias(placement);
         mirror.finger_width_nm = width;
-        draw(&core(), &array(["222", "212", "222"]), &mirror)
+        draw_all(&core(), &array(["222", "212", "222"]), &mirror)
     }
 
     fn shapes(library: &Library, layer: Layer) -> Vec<Rect> {
@@ -177,7 +181,7 @@ mod tests {
             mirror.finger_width_nm = width;
             let mut close = core();
             close.spacing_nm = HV_NWELL_SPACE_PTAP + HV_NWELL_ENCLOSE_NTAP;
-            let library = draw(&close, &array(["222", "212", "222"]), &mirror);
+            let library = draw_all(&close, &array(["222", "212", "222"]), &mirror);
             let top = library.top();
             let placed = |name: &str| top.instances.iter().find(|instance| instance.cell == name).unwrap();
             let bias_at = placed("magpie_bias");
