@@ -3,7 +3,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result};
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use chrono::NaiveDate;
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use lef21::{
     LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint,
     LefPort, LefShape,
@@ -52,12 +53,20 @@ fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
     })
 }
 
-/// GDS in nm database units; the dates stay at their default so the file is reproducible.
+/// Every date of the GDS. gds21 stamps the current time by default, so each run wrote a different file.
+fn fixed_dates() -> GdsDateTimes {
+    let date = NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|day| day.and_hms_opt(0, 0, 0)).expect("valid date");
+    GdsDateTimes { modified: date, accessed: date }
+}
+
+/// GDS in nm database units, with fixed dates so the same library gives the same bytes.
 pub fn gds(library: &Library) -> Result<Vec<u8>> {
     let mut gds = GdsLibrary::new(library.top().name.clone());
     gds.units = GdsUnits::new(1e-3, 1e-9);
+    gds.dates = fixed_dates();
     for cell in &library.cells {
         let mut structure = GdsStruct::new(cell.name.clone());
+        structure.dates = fixed_dates();
         for (layer, rect) in &cell.shapes {
             structure.elems.push(boundary(layer.gds(), rect));
         }
@@ -181,7 +190,10 @@ mod tests {
 
     #[test]
     fn gds_is_reproducible() {
-        assert_eq!(gds(&small()).unwrap(), gds(&small()).unwrap());
+        let first = gds(&small()).unwrap();
+        // the clock must move on between the two files, or a stamped time would pass
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+        assert_eq!(first, gds(&small()).unwrap());
     }
 
     #[test]
