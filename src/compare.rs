@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::description::Sized;
 use crate::gmid::Tables;
-use crate::predict::{dc_dveb, finger_point, sigma_parts, CoreCurrents};
+use crate::predict::{dc_dveb, finger_point, pnp_sigma, sigma_parts, CoreCurrents};
 
 /// Corners and temperatures at which the DC core's ΔVEB is compared.
 pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
@@ -53,7 +53,7 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
         for celsius in TEMPERATURES {
             let table = tables.mos(&bias.device, corner, celsius)?;
             let finger = finger_point(table, finger_um.0, finger_um.1, currents.finger)?;
-            let value = 1e3 * dc_dveb(tables, corner, celsius, array.density_ratio, currents, Some(finger))?;
+            let value = 1e3 * dc_dveb(tables, corner, celsius, array.density_ratio, currents, finger)?;
             by_temperature.push(value);
             predictions.push(Prediction {
                 key: format!("predict:core_dveb:{corner}_{celsius}C"),
@@ -74,9 +74,8 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
             unit: "mV",
         });
     }
-    let sigma = sigma_parts(
-        tables, "tt", 27.0, &bias.device, finger_um, bias.fingers_per_unit(), array, currents, 0.0,
-    )?;
+    let pnp = pnp_sigma(tables, "tt", 27.0, array, currents)?;
+    let sigma = sigma_parts(tables, "tt", 27.0, &bias.device, finger_um, bias.fingers_per_unit(), array, currents, pnp, 0.0)?;
     predictions.push(Prediction {
         key: "predict:core_sigma".into(),
         row: "core_mismatch".into(),

@@ -50,7 +50,35 @@ pub struct SigmaParts {
     pub finger: FingerPoint,
 }
 
-/// Mismatch of the DC core at `corner` and `celsius`, for mirror fingers of the given size.
+/// The PNPs' part of the mismatch, which no mirror size changes.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PnpSigma {
+    pub is: f64,
+    pub bf: f64,
+    pub ideality: f64,
+}
+
+/// Mismatch of the PNP pair at `corner` and `celsius`, in degrees.
+pub fn pnp_sigma(tables: &Tables, corner: &str, celsius: f64, array: &PnpArray, currents: CoreCurrents) -> Result<PnpSigma> {
+    let temperature = kelvin(celsius);
+    let q1_units = array.positions('1').len() as f64;
+    let q2_units = array.positions('2').len() as f64;
+    let pnp = tables.pnp(corner, celsius)?;
+    let ideality = pnp.fit(currents.q2_unit, currents.q1)?.ideality;
+    let degrees = |epsilon: f64| ratio_error_degrees(temperature, array.density_ratio, ideality, epsilon).abs();
+
+    // saturation current
+    let is = degrees(ratio_sigma(kit::PNP_W3P40_IS_SIGMA, q1_units, q2_units));
+
+    // base current: the emitter current is forced, so a BF draw moves IC by IB/IC of it
+    let q1_fraction = pnp.base_fraction(currents.q1)?;
+    let q2_fraction = pnp.base_fraction(currents.q2_unit)?;
+    let bf_epsilon = kit::PNP_W3P40_BF_SIGMA * (q1_fraction.powi(2) / q1_units + q2_fraction.powi(2) / q2_units).sqrt();
+    Ok(PnpSigma { is, bf: degrees(bf_epsilon), ideality })
+}
+
+/// Mismatch of the DC core at `corner` and `celsius`, for mirror fingers of the given size,
+/// with the PNPs' part from `pnp_sigma` at the same point.
 pub fn sigma_parts(
     tables: &Tables,
     corner: &str,
@@ -60,46 +88,30 @@ pub fn sigma_parts(
     fingers_per_unit: usize,
     array: &PnpArray,
     currents: CoreCurrents,
+    pnp: PnpSigma,
     switch_path: f64,
 ) -> Result<SigmaParts> {
-    let temperature = kelvin(celsius);
-    let ratio = array.density_ratio;
-    let q1_units = array.positions('1').len() as f64;
-    let q2_units = array.positions('2').len() as f64;
-    let pnp = tables.pnp(corner, celsius)?;
-    let ideality = pnp.fit(currents.q2_unit, currents.q1)?.ideality;
-    let degrees = |epsilon: f64| ratio_error_degrees(temperature, ratio, ideality, epsilon).abs();
-
-    // PNP saturation current
-    let pnp_is = degrees(ratio_sigma(kit::PNP_W3P40_IS_SIGMA, q1_units, q2_units));
-
-    // PNP base current: the emitter current is forced, so a BF draw moves IC by IB/IC of it
-    let q1_fraction = pnp.base_fraction(currents.q1)?;
-    let q2_fraction = pnp.base_fraction(currents.q2_unit)?;
-    let bf_epsilon = kit::PNP_W3P40_BF_SIGMA * (q1_fraction.powi(2) / q1_units + q2_fraction.powi(2) / q2_units).sqrt();
-    let pnp_bf = degrees(bf_epsilon);
-
-    // MIRROR
     let (width, length) = finger_um;
     let table = tables.mos(device, corner, celsius)?;
     let finger = finger_point(table, width, length, currents.finger)
         .with_context(|| format!("mirror finger W = {width} um, L = {length} um"))?;
     let unit_vt = pelgrom_sigma(kit::PFET_G5V0D10V5_AVT, width, length) / (fingers_per_unit as f64).sqrt();
+    let q1_units = array.positions('1').len() as f64;
     let units_q1 = currents.q1 * q1_units / (currents.finger * fingers_per_unit as f64);
-    let mirror = degrees(finger.gm_over_id * ratio_sigma(unit_vt, units_q1, 1.0));
+    let epsilon = finger.gm_over_id * ratio_sigma(unit_vt, units_q1, 1.0);
+    let mirror = ratio_error_degrees(kelvin(celsius), array.density_ratio, pnp.ideality, epsilon).abs();
 
-    let dc = rss(&[pnp_is, pnp_bf, mirror]);
-    Ok(SigmaParts { pnp_is, pnp_bf, mirror, dc, switch_path, total: rss(&[dc, switch_path]), finger })
+    let dc = rss(&[pnp.is, pnp.bf, mirror]);
+    Ok(SigmaParts { pnp_is: pnp.is, pnp_bf: pnp.bf, mirror, dc, switch_path, total: rss(&[dc, switch_path]), finger })
 }
 
 /// DC ΔVEB of the core: n·VT·ln(N) with the ideality fitted between the two emitter currents,
 /// and the mirror's ratio moved by the drain voltages of the two outputs, which differ by ΔVEB.
-pub fn dc_dveb(tables: &Tables, corner: &str, celsius: f64, ratio: f64, currents: CoreCurrents, finger: Option<FingerPoint>) -> Result<f64> {
+pub fn dc_dveb(tables: &Tables, corner: &str, celsius: f64, ratio: f64, currents: CoreCurrents, finger: FingerPoint) -> Result<f64> {
     let pnp = tables.pnp(corner, celsius)?;
     let ideality = pnp.fit(currents.q2_unit, currents.q1)?.ideality;
     let ideal = ideality * delta_veb(kelvin(celsius), ratio);
-    let Some(finger) = finger else { return Ok(ideal) };
-    // Q1's output sits ΔVEB closer to VDD, so its channel is that much shorter in VSD
+    // Q1's output sits ΔVEB closer to VDD, so its VSD is smaller by ΔVEB
     let epsilon = -finger.gds_over_id * ideal;
     Ok(ideal + ideality * crate::physics::thermal_voltage(kelvin(celsius)) * (1.0 + epsilon).ln())
 }

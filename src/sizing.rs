@@ -5,7 +5,7 @@ use crate::description::{grid_nm, Bias, Core, Description, DescriptionError, Pnp
 use crate::gmid::Tables;
 use crate::layout::rules::{DIFF_SPACE, MET3_WIDTH, TAP_RING_MIN_WIDTH};
 use crate::physics::{delta_veb, delta_veb_slope, kelvin, ktc_bound};
-use crate::predict::{finger_point, sigma_parts, CoreCurrents, SigmaParts};
+use crate::predict::{finger_point, pnp_sigma, sigma_parts, CoreCurrents, SigmaParts};
 
 /// Corner and temperature at which the mismatch is specified.
 const MISMATCH_CORNER: &str = "tt";
@@ -105,6 +105,7 @@ pub fn size_mirror(description: &Description, array: &PnpArray, tables: &Tables)
         q1_emitter_v = q1_emitter_v.max(tables.pnp(corner, cold)?.veb(currents.q1)?);
     }
     let cold_table = tables.mos(&choice.device, HEADROOM_CORNER, cold)?;
+    let pnp = pnp_sigma(tables, MISMATCH_CORNER, MISMATCH_CELSIUS, array, currents)?;
     let typical = tables.mos(&choice.device, MISMATCH_CORNER, MISMATCH_CELSIUS)?;
 
     let mut best: Option<(f64, MirrorSizing)> = None;
@@ -117,7 +118,7 @@ pub fn size_mirror(description: &Description, array: &PnpArray, tables: &Tables)
             let width = width_nm as f64 / 1000.0;
             width_nm += WIDTH_STEP_NM;
             let sigma = sigma_parts(
-                tables, MISMATCH_CORNER, MISMATCH_CELSIUS, &choice.device, (width, length), fingers, array, currents,
+                tables, MISMATCH_CORNER, MISMATCH_CELSIUS, &choice.device, (width, length), fingers, array, currents, pnp,
                 choice.switch_path_degc,
             )?;
             if sigma.dc > budget {
