@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
+use crate::description::boot::{Boot, Device};
 use crate::description::{Bias, Core, PnpArray};
 
 #[derive(Debug, Clone, PartialEq)]
@@ -109,10 +110,117 @@ pub fn dveb_core(core: &Core, array: &PnpArray, bias: &Bias) -> Subcircuit {
     }
 }
 
+/// Kit MiM device, one instance per unit plate, top plate first.
+pub const MIM_DEVICE: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// Adds kit transistors one finger at a time, drain gate source bulk.
+struct Transistors<'a> {
+    boot: &'a Boot,
+    instances: Vec<Instance>,
+}
+
+impl Transistors<'_> {
+    fn add(&mut self, name: &str, nets: [&str; 4], pfet: bool, size: Device) {
+        let device = if pfet { &self.boot.pfet } else { &self.boot.nfet };
+        self.instances.push(Instance {
+            name: name.into(),
+            nets: nets.iter().map(|net| net.to_string()).collect(),
+            subcircuit: device.clone(),
+            parameters: vec![("w".into(), micrometres(size.width_nm)), ("l".into(), micrometres(size.length_nm))],
+        });
+    }
+
+    fn inverter(&mut self, name: &str, input: &str, output: &str, pfet: Device, nfet: Device) {
+        self.add(&format!("{name}P"), [output, input, "VDD", "VDD"], true, pfet);
+        self.add(&format!("{name}N"), [output, input, "VSS", "VSS"], false, nfet);
+    }
+
+    fn nor(&mut self, name: &str, a: &str, b: &str, output: &str) {
+        let roles = self.boot.devices;
+        let middle = format!("{name}_M");
+        self.add(&format!("{name}PA"), [&middle, a, "VDD", "VDD"], true, roles.logic_pfet);
+        self.add(&format!("{name}PB"), [output, b, &middle, "VDD"], true, roles.logic_pfet);
+        self.add(&format!("{name}NA"), [output, a, "VSS", "VSS"], false, roles.logic_nfet);
+        self.add(&format!("{name}NB"), [output, b, "VSS", "VSS"], false, roles.logic_nfet);
+    }
+
+    fn nand(&mut self, name: &str, a: &str, b: &str, output: &str) {
+        let roles = self.boot.devices;
+        let middle = format!("{name}_M");
+        self.add(&format!("{name}PA"), [output, a, "VDD", "VDD"], true, roles.nand_pfet);
+        self.add(&format!("{name}PB"), [output, b, "VDD", "VDD"], true, roles.nand_pfet);
+        self.add(&format!("{name}NA"), [output, a, &middle, "VSS"], false, roles.logic_nfet);
+        self.add(&format!("{name}NB"), [&middle, b, "VSS", "VSS"], false, roles.logic_nfet);
+    }
+}
+
+/// The bootstrapped switch from E to VH with its boost capacitor (top CT, bottom CB) and its own clock phases.
+///
+/// CLK high tracks. At the start of track the charging pfet turns off (Y to CT), then the gate G is released
+/// onto CT while CB is still on VSS, then CB leaves VSS and moves onto E. At the end of track X turns the
+/// gate's pfet off from VDD, G goes to VSS, and only then CB leaves E and returns to VSS.
+pub fn boot_switch(boot: &Boot) -> Subcircuit {
+    let roles = boot.devices;
+    let mut devices = Transistors { boot, instances: Vec::new() };
+
+    // CLOCK CHAIN
+    let (logic_p, logic_n) = (roles.logic_pfet, roles.logic_nfet);
+    let (delay_p, delay_n) = (roles.delay_pfet, roles.delay_nfet);
+    devices.inverter("I1", "CLK", "N0", logic_p, logic_n);
+    devices.inverter("I2", "N0", "C0", logic_p, logic_n);
+    devices.inverter("I3", "C0", "N1", logic_p, logic_n);
+    devices.inverter("I4", "N1", "C1", logic_p, logic_n);
+    devices.inverter("I5", "C1", "N2", delay_p, delay_n);
+    devices.inverter("I6", "N2", "C2", logic_p, logic_n);
+    devices.inverter("I7", "C2", "N3", delay_p, delay_n);
+    devices.inverter("I8", "N3", "C3", logic_p, logic_n);
+
+    // PHASES
+    devices.nor("GY", "C0", "C3", "PY");
+    devices.inverter("I9", "PY", "PYB", logic_p, logic_n);
+    devices.nand("GX", "C0", "C1", "X");
+    devices.nor("GG", "C0", "C1", "PG");
+    devices.nor("GB", "C2", "C3", "PB");
+    devices.nor("GE", "N2", "N3", "PE");
+
+    // SWITCH
+    let finger = Device { width_nm: boot.switch_finger_width_nm, length_nm: boot.switch_length_nm };
+    for index in 1..=boot.switch_fingers {
+        devices.add(&format!("MS{index}"), ["E", "G", "VH", "VSS"], false, finger);
+    }
+
+    // BOOST
+    devices.add("ME", ["CB", "PE", "E", "VSS"], false, roles.bottom_to_emitter);
+    devices.add("MB", ["CB", "PB", "VSS", "VSS"], false, roles.bottom_to_ground);
+    devices.add("MC", ["CT", "Y", "VDD", "CT"], true, roles.top_charge);
+    devices.add("MT", ["G", "X", "CT", "CT"], true, roles.top_to_gate);
+    devices.add("MG", ["G", "PG", "VSS", "VSS"], false, roles.gate_to_ground);
+    devices.add("MYU", ["Y", "YB", "CT", "CT"], true, roles.shifter_pfet);
+    devices.add("MYBU", ["YB", "Y", "CT", "CT"], true, roles.shifter_pfet);
+    devices.add("MYD", ["Y", "PY", "VSS", "VSS"], false, roles.shifter_nfet);
+    devices.add("MYBD", ["YB", "PYB", "VSS", "VSS"], false, roles.shifter_nfet);
+
+    let mut instances = devices.instances;
+    let cap = boot.boost_cap;
+    for index in 1..=cap.columns * cap.rows {
+        instances.push(Instance {
+            name: format!("CB{index}"),
+            nets: vec!["CT".into(), "CB".into()],
+            subcircuit: MIM_DEVICE.into(),
+            parameters: vec![("w".into(), micrometres(cap.unit_width_nm)), ("l".into(), micrometres(cap.unit_length_nm))],
+        });
+    }
+    Subcircuit {
+        name: boot.cell.clone(),
+        ports: ["E", "VH", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+        instances,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::description::tests_support::{array, bias, core, MIRROR};
+    use crate::description::tests_support::{array, bias, boot, core, MIRROR};
 
     #[test]
     fn array_netlist() {
@@ -170,5 +278,20 @@ mod tests {
         assert_eq!(lines[2], "Xarray E1 E2 VSS magpie_pnp_array");
         assert_eq!(lines[3], "Xbias VDD IREF E1 E2 magpie_bias");
         assert_eq!(lines[4], ".ends magpie_dveb_core");
+    }
+
+    #[test]
+    fn boot_switch_netlist() {
+        let text = boot_switch(&boot()).to_spice("frontend.sized.toml");
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[1], ".subckt magpie_boot_switch E VH CLK VDD VSS");
+        let devices: Vec<&str> = lines.iter().filter(|line| line.starts_with('X')).copied().collect();
+        assert_eq!(devices.len(), 9 * 2 + 4 * 4 + 4 + 2 + 9 + 4);
+        assert_eq!(devices.iter().filter(|line| line.starts_with("XMS")).count(), 2);
+        assert!(devices.contains(&"XMS1 E G VH VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5"));
+        assert!(devices.contains(&"XMC CT Y VDD CT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1"));
+        assert!(devices.contains(&"XI5N N2 C1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4"));
+        assert_eq!(devices.iter().filter(|line| line.ends_with("sky130_fd_pr__cap_mim_m3_1 w=10 l=10")).count(), 4);
+        assert!(!text.to_lowercase().contains(" m="));
     }
 }

@@ -5,6 +5,7 @@ use serde::{Deserialize, Serialize};
 
 pub mod array;
 pub mod bias;
+pub mod boot;
 pub mod core;
 
 pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
@@ -238,6 +239,35 @@ cell = "magpie_dveb_core"
 spacing_um = 2.0
 route_width_um = 1.0
 "#;
+
+    pub fn boot() -> boot::Boot {
+        let device = |width_nm, length_nm| boot::Device { width_nm, length_nm };
+        boot::Boot {
+            cell: "magpie_boot_switch".into(),
+            nfet: boot::NFET.into(),
+            pfet: boot::PFET.into(),
+            switch_finger_width_nm: 5000,
+            switch_fingers: 2,
+            switch_length_nm: 500,
+            boost_cap: boot::BoostCap { unit_width_nm: 10000, unit_length_nm: 10000, columns: 2, rows: 2 },
+            devices: boot::Roles {
+                logic_nfet: device(1000, 500),
+                logic_pfet: device(2000, 500),
+                nand_pfet: device(1000, 500),
+                delay_nfet: device(420, 4000),
+                delay_pfet: device(420, 4000),
+                bottom_to_emitter: device(2000, 500),
+                bottom_to_ground: device(2000, 500),
+                top_charge: device(1000, 1000),
+                top_to_gate: device(1000, 500),
+                gate_to_ground: device(2000, 500),
+                shifter_pfet: device(420, 500),
+                shifter_nfet: device(840, 500),
+            },
+            ring_gap_nm: 500,
+            ring_width_nm: 505,
+        }
+    }
 
     pub fn array(placement: [&str; 3]) -> PnpArray {
         PnpArray {
