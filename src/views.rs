@@ -72,7 +72,9 @@ pub fn gds(library: &Library) -> Result<Vec<u8>> {
         }
         for label in &cell.labels {
             let (number, text_type, pin_type) = label.layer.label_gds().expect("label layer");
-            structure.elems.push(boundary((number, pin_type), &label.rect));
+            if label.port {
+                structure.elems.push(boundary((number, pin_type), &label.rect));
+            }
             let (x, y) = label.rect.centre();
             structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
                 string: label.text.clone(),
@@ -126,7 +128,7 @@ pub fn lef(library: &Library, ground: &[&str], power: &[&str], source: &str) -> 
     assert_eq!((bounds.x0, bounds.y0), (0, 0), "block must start at the origin");
 
     let mut pins: BTreeMap<&str, Vec<(Layer, Rect)>> = BTreeMap::new();
-    for label in &top.labels {
+    for label in top.labels.iter().filter(|label| label.port) {
         pins.entry(label.text.as_str()).or_default().push((label.layer, label.rect));
     }
     let mut block = LefMacro::new(top.name.clone());
@@ -177,6 +179,36 @@ mod tests {
         cell.add(Layer::Met1, Rect::new(0, 0, 1000, 500));
         cell.label("A", Layer::Met1, Rect::new(0, 0, 200, 200));
         Library { cells: vec![cell] }
+    }
+
+    fn probed() -> Library {
+        let mut library = small();
+        library.cells[0].probe("INNER", Layer::Met1, Rect::new(400, 0, 600, 200));
+        library
+    }
+
+    #[test]
+    fn probe_is_text_without_pin() {
+        let library = GdsLibrary::from_bytes(gds(&probed()).unwrap()).unwrap();
+        let elements = &library.structs[0].elems;
+        assert_eq!(elements.len(), 4);
+        let texts: Vec<&str> = elements
+            .iter()
+            .filter_map(|element| match element {
+                GdsElement::GdsTextElem(text) => Some(text.string.as_str()),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(texts, ["A", "INNER"]);
+        let pins = elements.iter().filter(|element| matches!(element, GdsElement::GdsBoundary(b) if b.datatype == 16)).count();
+        assert_eq!(pins, 1);
+    }
+
+    #[test]
+    fn probe_is_no_lef_pin() {
+        let text = lef(&probed(), &[], &[], "small.sized.toml").unwrap();
+        assert!(text.contains("PIN A"));
+        assert!(!text.contains("INNER"), "{text}");
     }
 
     #[test]

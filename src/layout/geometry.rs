@@ -151,6 +151,7 @@ pub struct Label {
     pub text: String,
     pub layer: Layer,
     pub rect: Rect, // the pin shape, drawn on the layer's pin purpose
+    pub port: bool, // a probe of an inner net has text only, and no pin
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -185,13 +186,22 @@ impl Cell {
     }
 
     pub fn label(&mut self, text: &str, layer: Layer, rect: Rect) {
+        self.add_label(text, layer, rect, true);
+    }
+
+    /// Names an inner net on its metal without making it a port.
+    pub fn probe(&mut self, text: &str, layer: Layer, rect: Rect) {
+        self.add_label(text, layer, rect, false);
+    }
+
+    fn add_label(&mut self, text: &str, layer: Layer, rect: Rect, port: bool) {
         assert!(layer.label_gds().is_some(), "{layer:?} takes no label");
         assert!(rect.on_grid(), "label {text} is off the grid");
         assert!(
             self.shapes.iter().any(|(l, r)| *l == layer && r.contains(rect.x0, rect.y0) && r.contains(rect.x1, rect.y1)),
             "label {text} is not on drawn {layer:?}"
         );
-        self.labels.push(Label { text: text.into(), layer, rect });
+        self.labels.push(Label { text: text.into(), layer, rect, port });
     }
 
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {

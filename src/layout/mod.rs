@@ -1,5 +1,6 @@
 pub mod array;
 pub mod bias;
+pub mod boot;
 pub mod core;
 pub mod geometry;
 pub mod mos;

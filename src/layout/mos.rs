@@ -43,6 +43,13 @@ pub const STACK_GAP: i64 = larger(
     larger(2 * IMPLANT_ENCLOSE_DIFF + IMPLANT_SPACE, STRAP_TOP + MET1_SPACE),
 );
 
+/// Least space between the diffusions of fingers side by side. The diffusion rule sets it;
+/// the facing li and met1 columns of the two fingers are checked against it too.
+pub const SIDE_GAP: i64 = larger(
+    HV_DIFF_SPACE,
+    larger(LI_SPACE - 2 * (LI_ENCLOSE_LICON - DIFF_ENCLOSE_LICON), MET1_SPACE - 2 * (MET1_ENCLOSE_MCON - DIFF_ENCLOSE_LICON)),
+);
+
 pub fn polarity(device: &str) -> Option<Polarity> {
     DEVICES.iter().find(|(name, _)| *name == device).map(|(_, polarity)| *polarity)
 }
@@ -143,22 +150,7 @@ impl Mos {
 
     /// Well and markers over a group of fingers whose diffusion spans `diffusion`.
     pub fn body(&self, diffusion: Rect) -> Vec<(Layer, Rect)> {
-        match self.polarity {
-            Polarity::P => {
-                // hvi covers the whole thick-oxide nwell (hvnwell.9)
-                let nwell = diffusion.grow(HV_NWELL_ENCLOSE_PDIFF);
-                vec![(Layer::Nwell, nwell), (Layer::Hvi, nwell)]
-            }
-            Polarity::N => {
-                let mut hvntm = diffusion.grow(HVNTM_ENCLOSE_NDIFF);
-                let short = HVNTM_WIDTH - hvntm.height();
-                if short > 0 {
-                    let below = snap_down(short / 2);
-                    hvntm = Rect::new(hvntm.x0, hvntm.y0 - below, hvntm.x1, hvntm.y1 + short - below);
-                }
-                vec![(Layer::Hvntm, hvntm), (Layer::Hvi, diffusion.grow(HVI_ENCLOSE_DIFF).union(&hvntm))]
-            }
-        }
+        body(self.polarity, diffusion)
     }
 
     /// One finger alone with its body, channel at the origin.
@@ -169,6 +161,157 @@ impl Mos {
             cell.add(layer, rect);
         }
         (cell, finger)
+    }
+}
+
+/// Well and markers over fingers of one polarity whose diffusion spans `diffusion`.
+pub fn body(polarity: Polarity, diffusion: Rect) -> Vec<(Layer, Rect)> {
+    match polarity {
+        Polarity::P => {
+            // hvi covers the whole thick-oxide nwell (hvnwell.9)
+            let nwell = diffusion.grow(HV_NWELL_ENCLOSE_PDIFF);
+            vec![(Layer::Nwell, nwell), (Layer::Hvi, nwell)]
+        }
+        Polarity::N => {
+            let mut hvntm = diffusion.grow(HVNTM_ENCLOSE_NDIFF);
+            let short = HVNTM_WIDTH - hvntm.height();
+            if short > 0 {
+                let below = snap_down(short / 2);
+                hvntm = Rect::new(hvntm.x0, hvntm.y0 - below, hvntm.x1, hvntm.y1 + short - below);
+            }
+            vec![(Layer::Hvntm, hvntm), (Layer::Hvi, diffusion.grow(HVI_ENCLOSE_DIFF).union(&hvntm))]
+        }
+    }
+}
+
+impl Finger {
+    pub fn shift(&self, dx: i64, dy: i64) -> Finger {
+        let terminal = |terminal: Terminal| Terminal { li: terminal.li.shift(dx, dy), met1: terminal.met1.shift(dx, dy) };
+        Finger {
+            channel: self.channel.shift(dx, dy),
+            diffusion: self.diffusion.shift(dx, dy),
+            drain: terminal(self.drain),
+            source: terminal(self.source),
+            gate: terminal(self.gate),
+            extent: self.extent.shift(dx, dy),
+        }
+    }
+}
+
+// GROUPS
+/// Fingers of one polarity drawn together, one finger for each netlist instance.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Group {
+    pub polarity: Polarity,
+    pub fingers: Vec<Finger>,
+}
+
+fn one_polarity(devices: &[Mos]) -> Polarity {
+    let polarity = devices.first().expect("a group needs at least one finger").polarity;
+    assert!(devices.iter().all(|mos| mos.polarity == polarity), "a group holds nfets or pfets, not both");
+    polarity
+}
+
+impl Group {
+    /// Fingers left to right from `x`, their diffusions `gap` apart and their tops on `top`,
+    /// so every gate contact row lies at one height. One implant covers the group.
+    pub fn side_by_side(cell: &mut Cell, devices: &[Mos], x: i64, top: i64, gap: i64) -> Group {
+        assert!(gap >= SIDE_GAP, "fingers {gap} nm apart, below {SIDE_GAP} nm");
+        let polarity = one_polarity(devices);
+        let mut left = x;
+        let mut fingers = Vec::new();
+        for mos in devices {
+            let finger = mos.draw_into(cell, left + EXTENSION, top - mos.width);
+            left = finger.diffusion.x1 + gap;
+            fingers.push(finger);
+        }
+        let group = Group { polarity, fingers };
+        cell.add(devices[0].implant(), group.diffusion().grow(IMPLANT_ENCLOSE_DIFF));
+        group.markers(cell);
+        group
+    }
+
+    /// Fingers bottom to top from `y`, channels starting at `x`, STACK_GAP between diffusions.
+    /// Each finger keeps its own implant, which stays clear of the gate contacts below it.
+    pub fn stacked(cell: &mut Cell, devices: &[Mos], x: i64, y: i64) -> Group {
+        let polarity = one_polarity(devices);
+        let mut bottom = y;
+        let mut fingers = Vec::new();
+        for mos in devices {
+            let finger = mos.draw_into(cell, x, bottom);
+            bottom = finger.diffusion.y1 + STACK_GAP;
+            fingers.push(finger);
+        }
+        let group = Group { polarity, fingers };
+        group.markers(cell);
+        group
+    }
+
+    pub fn diffusion(&self) -> Rect {
+        self.fingers.iter().map(|finger| finger.diffusion).reduce(|sum, rect| sum.union(&rect)).expect("fingers")
+    }
+
+    pub fn extent(&self) -> Rect {
+        self.fingers.iter().map(|finger| finger.extent).reduce(|sum, rect| sum.union(&rect)).expect("fingers")
+    }
+
+    /// Thick-oxide markers of an nfet group. A pfet group takes its n-well and marker from its ring.
+    fn markers(&self, cell: &mut Cell) {
+        if self.polarity == Polarity::N {
+            for (layer, rect) in body(Polarity::N, self.diffusion()) {
+                cell.add(layer, rect);
+            }
+        }
+    }
+}
+
+// GUARD RINGS
+/// A closed tap ring: p+ in the substrate around nfets, n+ in its own n-well around pfets.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct GuardRing {
+    pub outside: Rect,
+    pub width: i64,
+    pub well: Option<Rect>,
+}
+
+impl GuardRing {
+    /// Draws the ring around `hole`, with licons to li along every side. Metal 1 is left off,
+    /// so wires on met1 can leave the ring anywhere.
+    pub fn draw(cell: &mut Cell, hole: Rect, width: i64, around: Polarity) -> GuardRing {
+        assert!(width >= TAP_RING_MIN_WIDTH, "ring {width} nm wide, below {TAP_RING_MIN_WIDTH} nm");
+        assert!(width % GRID == 0, "ring width {width} nm is off the grid");
+        let outside = hole.grow(width);
+        for side in outside.ring(width) {
+            cell.add(Layer::Tap, side);
+            cell.add(Layer::Li, side);
+            cell.add_all(Layer::Licon, contact_array(side, LICON_SIZE, LICON_SPACE, TAP_ENCLOSE_LICON));
+        }
+        let implant = outside.grow(IMPLANT_ENCLOSE_TAP);
+        let (layer, well) = match around {
+            Polarity::N => (Layer::Psdm, None),
+            Polarity::P => (Layer::Nsdm, Some(outside.grow(HV_NWELL_ENCLOSE_NTAP))),
+        };
+        cell.add_all(layer, implant.ring(width + 2 * IMPLANT_ENCLOSE_TAP));
+        if let Some(well) = well {
+            cell.add(Layer::Nwell, well);
+            cell.add(Layer::Hvi, well); // hvnwell.9
+        }
+        GuardRing { outside, width, well }
+    }
+
+    pub fn hole(&self) -> Rect {
+        self.outside.grow(-self.width)
+    }
+
+    /// Metal 1 on the ring's upper left corner, tied to the ring through mcons.
+    pub fn tie(&self, cell: &mut Cell) -> Rect {
+        let outside = self.outside;
+        let corner = Rect::new(outside.x0, outside.y1 - self.width, outside.x0 + self.width, outside.y1);
+        let contacts = contact_array(corner, MCON_SIZE, MCON_SPACE, MET1_ENCLOSE_MCON);
+        assert!(!contacts.is_empty(), "no mcon fits the ring's corner");
+        cell.add(Layer::Met1, corner);
+        cell.add_all(Layer::Mcon, contacts);
+        corner
     }
 }
 
@@ -290,6 +433,147 @@ mod tests {
         assert_eq!(poly[1].y0 - poly[0].y1, POLY_SPACE);
         assert!(high.drain.met1.y0 - low.gate.met1.y1 >= MET1_SPACE);
         assert!(high.diffusion.y0 - low.diffusion.y1 >= HV_DIFF_SPACE);
+    }
+
+    fn gates(cell: &Cell) -> Vec<Rect> {
+        let diffusion = shapes(cell, Layer::Diff);
+        shapes(cell, Layer::Poly).iter().flat_map(|poly| diffusion.iter().filter_map(move |diff| diff.intersection(poly))).collect()
+    }
+
+    const MIXED: &[(i64, i64)] = &[(1000, 500), (420, 4000), (5000, 505), (2005, 1000)];
+
+    fn devices(device: &str) -> Vec<Mos> {
+        MIXED.iter().map(|&(width, length)| Mos::new(device, width, length)).collect()
+    }
+
+    #[test]
+    fn side_by_side_fingers_keep_their_sizes() {
+        for device in [NFET, PFET] {
+            let mut cell = Cell::new("group");
+            let group = Group::side_by_side(&mut cell, &devices(device), 0, 0, SIDE_GAP);
+            let mut found = gates(&cell);
+            found.sort_by_key(|gate| gate.x0);
+            let sizes: Vec<(i64, i64)> = found.iter().map(|gate| (gate.height(), gate.width())).collect();
+            assert_eq!(sizes, MIXED, "{device}");
+            assert!(group.fingers.iter().all(|finger| finger.diffusion.y1 == 0));
+            assert!(group.fingers.windows(2).all(|pair| pair[1].diffusion.x0 - pair[0].diffusion.x1 == SIDE_GAP));
+            assert!(cell.shapes.iter().all(|(_, rect)| rect.on_grid()));
+        }
+    }
+
+    #[test]
+    fn neighbours_keep_li_and_met1_apart() {
+        let mut cell = Cell::new("group");
+        let group = Group::side_by_side(&mut cell, &devices(NFET), 0, 0, SIDE_GAP);
+        for pair in group.fingers.windows(2) {
+            assert!(pair[1].drain.li.x0 - pair[0].source.li.x1 >= LI_SPACE);
+            assert!(pair[1].drain.met1.x0 - pair[0].source.met1.x1 >= MET1_SPACE);
+            assert!(pair[1].diffusion.x0 - pair[0].diffusion.x1 >= HV_DIFF_SPACE);
+        }
+    }
+
+    #[test]
+    fn one_implant_and_one_tip_implant_cover_an_nfet_group() {
+        let mut cell = Cell::new("group");
+        let group = Group::side_by_side(&mut cell, &devices(NFET), 0, 0, SIDE_GAP);
+        assert!(shapes(&cell, Layer::Nsdm).contains(&group.diffusion().grow(IMPLANT_ENCLOSE_DIFF)));
+        let hvntm = shapes(&cell, Layer::Hvntm);
+        assert_eq!(hvntm, vec![group.diffusion().grow(HVNTM_ENCLOSE_NDIFF)]);
+        assert!(shapes(&cell, Layer::Psdm).is_empty() && shapes(&cell, Layer::Nwell).is_empty());
+    }
+
+    #[test]
+    fn pfet_group_leaves_the_well_to_its_ring() {
+        let mut cell = Cell::new("group");
+        let group = Group::side_by_side(&mut cell, &devices(PFET), 0, 0, SIDE_GAP);
+        assert!(shapes(&cell, Layer::Psdm).contains(&group.diffusion().grow(IMPLANT_ENCLOSE_DIFF)));
+        assert!(shapes(&cell, Layer::Nwell).is_empty() && shapes(&cell, Layer::Hvntm).is_empty());
+    }
+
+    #[test]
+    fn stacked_fingers_keep_their_sizes_and_gap() {
+        for device in [NFET, PFET] {
+            let mut cell = Cell::new("stack");
+            let stack: Vec<Mos> = [(1000, 500), (2000, 500), (420, 505)].iter().map(|&(w, l)| Mos::new(device, w, l)).collect();
+            let group = Group::stacked(&mut cell, &stack, 0, 0);
+            let mut found = gates(&cell);
+            found.sort_by_key(|gate| gate.y0);
+            let sizes: Vec<(i64, i64)> = found.iter().map(|gate| (gate.height(), gate.width())).collect();
+            assert_eq!(sizes, [(1000, 500), (2000, 500), (420, 505)]);
+            assert!(group.fingers.windows(2).all(|pair| pair[1].diffusion.y0 - pair[0].diffusion.y1 == STACK_GAP));
+        }
+    }
+
+    #[test]
+    #[should_panic(expected = "below 300")]
+    fn fingers_just_closer_than_the_side_gap_are_refused() {
+        Group::side_by_side(&mut Cell::new("group"), &devices(PFET), 0, 0, SIDE_GAP - GRID);
+    }
+
+    #[test]
+    #[should_panic(expected = "not both")]
+    fn mixed_group_is_refused() {
+        let mixed = [Mos::new(NFET, 1000, 500), Mos::new(PFET, 1000, 500)];
+        Group::side_by_side(&mut Cell::new("group"), &mixed, 0, 0, SIDE_GAP);
+    }
+
+    fn closed(cell: &Cell, ring: &GuardRing) {
+        let taps = shapes(cell, Layer::Tap);
+        assert_eq!(taps.len(), 4);
+        let area: i64 = taps.iter().map(|side| side.width() * side.height()).sum();
+        let hole = ring.hole();
+        assert_eq!(area, ring.outside.width() * ring.outside.height() - hole.width() * hole.height());
+        let licons = shapes(cell, Layer::Licon);
+        let li = shapes(cell, Layer::Li);
+        for side in &taps {
+            assert!(licons.iter().any(|c| side.intersection(c) == Some(*c)));
+            assert!(li.contains(side));
+        }
+    }
+
+    #[test]
+    fn rings_are_closed_and_contacted_on_every_side() {
+        for (around, tap, other) in [(Polarity::N, Layer::Psdm, Layer::Nsdm), (Polarity::P, Layer::Nsdm, Layer::Psdm)] {
+            let mut cell = Cell::new("ring");
+            let ring = GuardRing::draw(&mut cell, Rect::new(0, 0, 10000, 4005), 505, around);
+            closed(&cell, &ring);
+            assert!(cell.shapes.iter().all(|(_, rect)| rect.on_grid()));
+            let implant = shapes(&cell, tap).into_iter().reduce(|sum, rect| sum.union(&rect)).unwrap();
+            assert_eq!(implant, ring.outside.grow(IMPLANT_ENCLOSE_TAP));
+            assert!(shapes(&cell, other).is_empty());
+        }
+    }
+
+    #[test]
+    fn pfet_ring_brings_its_thick_oxide_well() {
+        let mut cell = Cell::new("ring");
+        let ring = GuardRing::draw(&mut cell, Rect::new(0, 0, 10000, 4000), 505, Polarity::P);
+        let well = ring.outside.grow(HV_NWELL_ENCLOSE_NTAP);
+        assert_eq!(ring.well, Some(well));
+        assert_eq!(shapes(&cell, Layer::Nwell), vec![well]);
+        assert_eq!(shapes(&cell, Layer::Hvi), vec![well]);
+        let mut substrate = Cell::new("ring");
+        assert_eq!(GuardRing::draw(&mut substrate, Rect::new(0, 0, 10000, 4000), 505, Polarity::N).well, None);
+        assert!(shapes(&substrate, Layer::Nwell).is_empty());
+    }
+
+    #[test]
+    fn ring_around_a_group_and_its_tie() {
+        let mut cell = Cell::new("ring");
+        let group = Group::side_by_side(&mut cell, &devices(NFET), 0, 0, SIDE_GAP);
+        let ring = GuardRing::draw(&mut cell, group.extent().grow(500), 505, Polarity::N);
+        assert!(group.fingers.iter().all(|finger| ring.hole().union(&finger.extent) == ring.hole()));
+        let corner = ring.tie(&mut cell);
+        assert!(ring.outside.ring(505).iter().any(|side| side.union(&corner) == *side));
+        let mcons: Vec<Rect> = shapes(&cell, Layer::Mcon).into_iter().filter(|c| corner.intersection(c) == Some(*c)).collect();
+        assert_eq!(mcons.len(), 1);
+        assert!(mcons[0].x0 - corner.x0 >= MET1_ENCLOSE_MCON && corner.y1 - mcons[0].y1 >= MET1_ENCLOSE_MCON);
+    }
+
+    #[test]
+    #[should_panic(expected = "below 410")]
+    fn ring_just_under_one_contact_is_refused() {
+        GuardRing::draw(&mut Cell::new("ring"), Rect::new(0, 0, 1000, 1000), TAP_RING_MIN_WIDTH - GRID, Polarity::N);
     }
 
     #[test]

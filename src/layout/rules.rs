@@ -12,6 +12,7 @@ pub const DIFF_SPACE: i64 = 270; // difftap.3
 pub const NWELL_ENCLOSE_PDIFF: i64 = 180; // difftap.8
 pub const NWELL_ENCLOSE_NTAP: i64 = 180; // difftap.10
 pub const PTAP_SPACE_NWELL: i64 = 130; // difftap.11
+pub const NDIFF_SPACE_NWELL: i64 = 340; // difftap.9, which Magic also holds for hv diff
 
 // IMPLANTS
 pub const IMPLANT_ENCLOSE_DIFF: i64 = 125; // psd.5a, nsd.5a
@@ -26,6 +27,7 @@ pub const HV_NWELL_SPACE: i64 = 2000; // hvnwell.8, to any nwell on another net
 pub const HV_DIFF_WIDTH: i64 = 290; // hvdifftap.14
 pub const HV_DIFF_SPACE: i64 = 300; // hvdifftap.15a
 pub const HV_DIFF_SPACE_TAP: i64 = 270; // difftap.3, which Magic also holds for hv diff to hv tap
+pub const HV_NDIFF_SPACE_PTAP: i64 = 370; // hvdifftap.15b
 pub const HV_NWELL_ENCLOSE_PDIFF: i64 = 330; // hvdifftap.17
 pub const HV_NWELL_ENCLOSE_NTAP: i64 = 330; // hvdifftap.19
 pub const HV_NWELL_SPACE_PTAP: i64 = 430; // hvdifftap.20
@@ -113,7 +115,7 @@ mod tests {
             NPC_ENCLOSE_POLY_LICON, NPC_WIDTH, IMPLANT_SPACE, IMPLANT_SPACE_OPPOSITE, 
             HVI_ENCLOSE_DIFF, HV_NWELL_SPACE, HV_DIFF_WIDTH, HV_DIFF_SPACE, HV_DIFF_SPACE_TAP,
             HV_NWELL_ENCLOSE_PDIFF, HV_NWELL_ENCLOSE_NTAP, HV_NWELL_SPACE_PTAP,
-            HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH,
+            HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH, NDIFF_SPACE_NWELL, HV_NDIFF_SPACE_PTAP,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }

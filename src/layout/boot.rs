@@ -1,0 +1,429 @@
+use std::collections::BTreeMap;
+
+use super::geometry::{contact_array, snap_down, Cell, Layer, Library, Rect};
+use super::mos::{polarity, Finger, GuardRing, Group, Mos, Polarity, SIDE_GAP};
+use super::rules::*;
+use crate::description::boot::Boot;
+use crate::netlist::{self, Instance};
+
+pub const PORTS: [&str; 5] = ["E", "VH", "CLK", "VDD", "VSS"];
+
+/// Inner nets that a testbench may probe, named on their tracks.
+pub const PROBES: [&str; 11] = ["G", "CT", "CB", "X", "Y", "YB", "PG", "PB", "PE", "PY", "PYB"];
+
+/// Devices of the boost path, in row order between the logic well and the top-plate well.
+const BOOST_NFETS: [&str; 5] = ["MYD", "MYBD", "MB", "ME", "MG"];
+const TOP_PLATE_PFETS: [&str; 4] = ["MT", "MC", "MYBU", "MYU"];
+
+const fn larger(a: i64, b: i64) -> i64 {
+    if a > b { a } else { b }
+}
+
+/// Every track is tall enough to land a via1, so a drop can meet it anywhere.
+pub const TRACK: i64 = VIA1_LANDING;
+pub const TRACK_PITCH: i64 = TRACK + MET2_SPACE;
+
+/// Diffusions side by side stand far enough apart for the via1 landings of two facing drops.
+pub const FINGER_GAP: i64 = larger(SIDE_GAP, MET1_SPACE + VIA1_LANDING - MET1_WIDTH);
+
+/// One kit transistor of the netlist, drain gate source bulk.
+#[derive(Debug, Clone)]
+struct Transistor {
+    name: String,
+    nets: [String; 4],
+    mos: Mos,
+}
+
+fn nanometres(micrometres: &str) -> i64 {
+    let value: f64 = micrometres.parse().unwrap_or_else(|_| panic!("size {micrometres} is no number"));
+    (value * 1000.0).round() as i64
+}
+
+fn parameter(instance: &Instance, name: &str) -> i64 {
+    let (_, value) = instance
+        .parameters
+        .iter()
+        .find(|(key, _)| key == name)
+        .unwrap_or_else(|| panic!("{} has no {name}", instance.name));
+    nanometres(value)
+}
+
+fn transistors(instances: &[Instance]) -> Vec<Transistor> {
+    instances
+        .iter()
+        .filter(|instance| polarity(&instance.subcircuit).is_some())
+        .map(|instance| {
+            let nets: [String; 4] = instance.nets.clone().try_into().unwrap_or_else(|_| panic!("{} needs four nets", instance.name));
+            let mos = Mos::new(&instance.subcircuit, parameter(instance, "w"), parameter(instance, "l"));
+            Transistor { name: instance.name.clone(), nets, mos }
+        })
+        .collect()
+}
+
+// ROW ORDER
+/// Devices of one body, side by side: nfets in the substrate, or pfets in an n-well on `well`.
+#[derive(Debug, Clone)]
+struct Segment {
+    well: Option<&'static str>,
+    devices: Vec<Transistor>,
+}
+
+/// Logic nfets, the logic well, the boost nfets and the switch, then the top-plate well next to the capacitor.
+/// G runs from MG over the switch to MT, and CT from its well straight to the capacitor.
+fn segments(all: &[Transistor]) -> Vec<Segment> {
+    let named = |names: &[&str]| -> Vec<Transistor> {
+        names
+            .iter()
+            .map(|name| all.iter().find(|device| device.name == *name).unwrap_or_else(|| panic!("the netlist has no {name}")).clone())
+            .collect()
+    };
+    let logic = |wanted: Polarity| -> Vec<Transistor> {
+        all.iter().filter(|device| !device.name.starts_with('M') && device.mos.polarity == wanted).cloned().collect()
+    };
+    let mut boost = named(&BOOST_NFETS);
+    boost.extend(all.iter().filter(|device| device.name.starts_with("MS")).cloned());
+    let segments = vec![
+        Segment { well: None, devices: logic(Polarity::N) },
+        Segment { well: Some("VDD"), devices: logic(Polarity::P) },
+        Segment { well: None, devices: boost },
+        Segment { well: Some("CT"), devices: named(&TOP_PLATE_PFETS) },
+    ];
+
+    // every transistor once, on the body that the netlist gives it
+    let placed: usize = segments.iter().map(|segment| segment.devices.len()).sum();
+    assert_eq!(placed, all.len(), "the row does not hold every transistor once");
+    for segment in &segments {
+        let (polarity, body) = match segment.well {
+            None => (Polarity::N, "VSS"),
+            Some(net) => (Polarity::P, net),
+        };
+        for device in &segment.devices {
+            assert!(device.mos.polarity == polarity && device.nets[3] == body, "{} has its body on {}, not {body}", device.name, device.nets[3]);
+        }
+    }
+    segments
+}
+
+// DROPS
+/// A vertical met1 wire from a terminal up to its net's track.
+#[derive(Debug, Clone)]
+struct Drop {
+    net: String,
+    x: i64,    // left edge of the wire, which is MET1_WIDTH wide
+    from: i64, // bottom of the wire, on the terminal's own met1
+}
+
+impl Drop {
+    fn landing(&self, track: i64) -> Rect {
+        let centre = self.x + MET1_WIDTH / 2;
+        Rect::new(centre - VIA1_LANDING / 2, track, centre + VIA1_LANDING / 2, track + TRACK)
+    }
+}
+
+/// Drain on the left edge of the diffusion, gate in the middle of the channel, source on the right edge.
+fn finger_drops(finger: &Finger, nets: &[String; 4]) -> [Drop; 3] {
+    let (gate_x, _) = finger.channel.centre();
+    [
+        Drop { net: nets[0].clone(), x: finger.diffusion.x0, from: finger.drain.met1.y0 },
+        Drop { net: nets[1].clone(), x: snap_down(gate_x - MET1_WIDTH / 2), from: finger.gate.met1.y0 },
+        Drop { net: nets[2].clone(), x: finger.diffusion.x1 - MET1_WIDTH, from: finger.source.met1.y0 },
+    ]
+}
+
+fn tie_drop(cell: &mut Cell, ring: &GuardRing, net: &str) -> Drop {
+    let corner = ring.tie(cell);
+    Drop { net: net.into(), x: snap_down(corner.centre().0 - MET1_WIDTH / 2), from: corner.y0 }
+}
+
+// PLACEMENT
+/// What the last segment leaves for the next one to keep its distance from.
+#[derive(Debug, Clone, Copy)]
+enum Edge {
+    Hole(i64),                          // inner edge of the substrate ring
+    Substrate { diffusion: i64, extent: i64 },
+    Well(i64),                          // the n-well's edge
+}
+
+/// Draws the fingers at the origin first, then moves them so the group starts where its neighbours allow.
+fn place_group(cell: &mut Cell, devices: &[Transistor], start: impl Fn(&Group) -> i64) -> Group {
+    let mut part = Cell::new("group");
+    let mos: Vec<Mos> = devices.iter().map(|device| device.mos).collect();
+    let group = Group::side_by_side(&mut part, &mos, 0, 0, FINGER_GAP);
+    let dx = start(&group);
+    part.translate(dx, 0);
+    cell.shapes.extend(part.shapes);
+    Group { polarity: group.polarity, fingers: group.fingers.iter().map(|finger| finger.shift(dx, 0)).collect() }
+}
+
+/// The row of transistors inside its substrate ring, with every drop that leaves it.
+fn draw_row(cell: &mut Cell, boot: &Boot, segments: &[Segment]) -> (GuardRing, Vec<Drop>) {
+    let gap = boot.ring_gap_nm;
+    let width = boot.ring_width_nm;
+    // The gap runs from the fingers' implant, which the ring's own implant must not meet.
+    let least = (HV_NDIFF_SPACE_PTAP - IMPLANT_ENCLOSE_DIFF).max(IMPLANT_ENCLOSE_TAP).max(IMPLANT_SPACE_OPPOSITE);
+    assert!(gap >= least, "ring gap {gap} nm is below {least} nm");
+
+    let mut drops = Vec::new();
+    let mut edge = Edge::Hole(0);
+    let mut substrate: Option<Rect> = None;
+    let mut wells: Vec<Rect> = Vec::new();
+    for segment in segments {
+        match segment.well {
+            None => {
+                let group = place_group(cell, &segment.devices, |group| {
+                    let diffusion = group.diffusion();
+                    let extent = group.extent();
+                    match edge {
+                        Edge::Hole(x) => x + gap - extent.x0,
+                        Edge::Substrate { diffusion: x, .. } => x + FINGER_GAP - diffusion.x0,
+                        Edge::Well(x) => x + NDIFF_SPACE_NWELL - diffusion.x0,
+                    }
+                });
+                let extent = group.extent();
+                substrate = Some(substrate.map_or(extent, |sum| sum.union(&extent)));
+                edge = Edge::Substrate { diffusion: group.diffusion().x1, extent: extent.x1 };
+                for (finger, device) in group.fingers.iter().zip(&segment.devices) {
+                    drops.extend(finger_drops(finger, &device.nets));
+                }
+            }
+            Some(net) => {
+                // the well's edge sits first, then the ring inside it and the fingers inside the ring
+                let inset = HV_NWELL_ENCLOSE_NTAP + width + gap;
+                let group = place_group(cell, &segment.devices, |group| {
+                    let well_x0 = match edge {
+                        Edge::Hole(x) => x + HV_NWELL_SPACE_PTAP,
+                        Edge::Substrate { diffusion, .. } => diffusion + NDIFF_SPACE_NWELL,
+                        Edge::Well(x) => x + HV_NWELL_SPACE,
+                    };
+                    well_x0 + inset - group.extent().x0
+                });
+                let ring = GuardRing::draw(cell, group.extent().grow(gap), width, Polarity::P);
+                let well = ring.well.expect("a pfet ring has its well");
+                wells.push(well);
+                edge = Edge::Well(well.x1);
+                drops.push(tie_drop(cell, &ring, net));
+                for (finger, device) in group.fingers.iter().zip(&segment.devices) {
+                    drops.extend(finger_drops(finger, &device.nets));
+                }
+            }
+        }
+    }
+
+    // SUBSTRATE RING
+    let right = match edge {
+        Edge::Hole(x) => x,
+        Edge::Substrate { extent, .. } => extent + gap,
+        Edge::Well(x) => x + HV_NWELL_SPACE_PTAP,
+    };
+    let mut hole = Rect::new(0, 0, right, 1);
+    let mut bounds = substrate.map(|extent| extent.grow(gap));
+    for well in &wells {
+        let kept = well.grow(HV_NWELL_SPACE_PTAP);
+        bounds = Some(bounds.map_or(kept, |sum| sum.union(&kept)));
+    }
+    let bounds = bounds.expect("the row holds devices");
+    hole = Rect::new(hole.x0, bounds.y0, hole.x1, bounds.y1);
+    let ring = GuardRing::draw(cell, hole, width, Polarity::N);
+    drops.push(tie_drop(cell, &ring, "VSS"));
+    cell.add(Layer::Hvi, ring.outside.grow(HVI_ENCLOSE_DIFF));
+    (ring, drops)
+}
+
+// TRACKS
+/// One met2 track for each net, packed so that nets whose spans do not meet share a height.
+/// The first net given goes on the lowest track.
+fn assign_tracks(spans: &BTreeMap<String, (i64, i64)>, first: &[&str]) -> BTreeMap<String, usize> {
+    let mut order: Vec<&String> = spans.keys().collect();
+    order.sort_by_key(|net| (first.iter().position(|wanted| wanted == net).unwrap_or(first.len()), spans[*net].0, (*net).clone()));
+    let mut ends: Vec<i64> = Vec::new();
+    let mut tracks = BTreeMap::new();
+    for net in order {
+        let (x0, x1) = spans[net];
+        let track = match ends.iter().position(|end| x0 - end >= MET2_SPACE) {
+            Some(track) => track,
+            None => {
+                ends.push(i64::MIN / 2);
+                ends.len() - 1
+            }
+        };
+        ends[track] = x1;
+        tracks.insert(net.clone(), track);
+    }
+    tracks
+}
+
+/// Tracks above the row at `bottom`. Returns each net's track.
+fn route(cell: &mut Cell, drops: &[Drop], bottom: i64) -> BTreeMap<String, Rect> {
+    let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for drop in drops {
+        let landing = drop.landing(0);
+        let span = spans.entry(drop.net.clone()).or_insert((landing.x0, landing.x1));
+        *span = (span.0.min(landing.x0), span.1.max(landing.x1));
+    }
+    let tracks = assign_tracks(&spans, &["CB"]);
+    let height = |track: usize| bottom + track as i64 * TRACK_PITCH;
+
+    let mut wires = BTreeMap::new();
+    for (net, (x0, x1)) in &spans {
+        let y = height(tracks[net]);
+        let wire = Rect::new(*x0, y, *x1, y + TRACK);
+        cell.add(Layer::Met2, wire);
+        wires.insert(net.clone(), wire);
+    }
+    for drop in drops {
+        let landing = drop.landing(height(tracks[&drop.net]));
+        cell.add(Layer::Met1, Rect::new(drop.x, drop.from, drop.x + MET1_WIDTH, landing.y1));
+        cell.add(Layer::Met1, landing);
+        let vias = contact_array(landing, VIA1_SIZE, VIA1_SPACE, MET1_ENCLOSE_VIA1.max(MET2_ENCLOSE_VIA1));
+        assert_eq!(vias.len(), 1, "one via1 on each landing");
+        cell.add_all(Layer::Via1, vias);
+    }
+    wires
+}
+
+// CELL
+/// The bootstrapped switch of `netlist::boot_switch`, one finger for each transistor of the netlist.
+pub fn draw(boot: &Boot) -> Library {
+    let netlist = netlist::boot_switch(boot);
+    let all = transistors(&netlist.instances);
+    let mut cell = Cell::new(&boot.cell);
+
+    let (ring, drops) = draw_row(&mut cell, boot, &segments(&all));
+    let wires = route(&mut cell, &drops, ring.outside.y1 + MET1_SPACE);
+
+    // LABELS
+    for net in PORTS.iter().chain(PROBES.iter()) {
+        let Some(wire) = wires.get(*net) else { continue };
+        let end = Rect::new(wire.x0, wire.y0, wire.x0 + TRACK, wire.y1);
+        if PORTS.contains(net) {
+            cell.label(net, Layer::Met2, end);
+        } else {
+            cell.probe(net, Layer::Met2, end);
+        }
+    }
+
+    let mut library = Library { cells: vec![cell] };
+    let bounds = library.bounding_box(library.top());
+    library.cells[0].translate(-bounds.x0, -bounds.y0);
+    library
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::description::tests_support::boot;
+
+    fn shapes(cell: &Cell, layer: Layer) -> Vec<Rect> {
+        cell.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, rect)| *rect).collect()
+    }
+
+    #[test]
+    fn finger_gap_takes_two_landings() {
+        assert_eq!(FINGER_GAP, 320);
+        assert!(FINGER_GAP >= SIDE_GAP);
+    }
+
+    #[test]
+    fn sizes_read_back_from_the_netlist() {
+        assert_eq!(nanometres("0.42"), 420);
+        assert_eq!(nanometres("18"), 18000);
+        assert_eq!(nanometres("20.01"), 20010);
+    }
+
+    #[test]
+    #[should_panic(expected = "no number")]
+    fn garbled_size_is_refused() {
+        nanometres("0.4x2");
+    }
+
+    #[test]
+    fn every_transistor_is_drawn_once_at_its_size() {
+        let boot = boot();
+        let library = draw(&boot);
+        let top = library.top();
+        let diffusion = shapes(top, Layer::Diff);
+        let mut found: Vec<(i64, i64)> = shapes(top, Layer::Poly)
+            .iter()
+            .flat_map(|poly| diffusion.iter().filter_map(move |diff| diff.intersection(poly)))
+            .map(|gate| (gate.height(), gate.width()))
+            .collect();
+        let mut wanted: Vec<(i64, i64)> = transistors(&netlist::boot_switch(&boot).instances)
+            .iter()
+            .map(|device| (device.mos.width, device.mos.length))
+            .collect();
+        found.sort();
+        wanted.sort();
+        assert_eq!(wanted.len(), 49);
+        assert_eq!(found, wanted);
+    }
+
+    #[test]
+    fn cell_starts_at_the_origin_on_the_grid() {
+        let library = draw(&boot());
+        let top = library.top();
+        let bounds = library.bounding_box(top);
+        assert_eq!((bounds.x0, bounds.y0), (0, 0));
+        assert!(top.shapes.iter().all(|(_, rect)| rect.on_grid()));
+        assert!(top.labels.iter().all(|label| label.rect.on_grid()));
+    }
+
+    #[test]
+    fn ports_and_probes_are_labelled_on_metal() {
+        let library = draw(&boot());
+        let top = library.top();
+        let ports: Vec<&str> = top.labels.iter().filter(|label| label.port).map(|label| label.text.as_str()).collect();
+        assert_eq!(ports, PORTS);
+        let mut probes: Vec<&str> = top.labels.iter().filter(|label| !label.port).map(|label| label.text.as_str()).collect();
+        let mut wanted = PROBES.to_vec();
+        probes.sort();
+        wanted.sort();
+        assert_eq!(probes, wanted);
+    }
+
+    #[test]
+    fn two_wells_on_their_own_nets_stand_apart() {
+        let library = draw(&boot());
+        let wells = shapes(library.top(), Layer::Nwell);
+        assert_eq!(wells.len(), 2);
+        assert!(wells[1].x0 - wells[0].x1 >= HV_NWELL_SPACE);
+    }
+
+    #[test]
+    fn substrate_ring_encloses_every_device() {
+        let library = draw(&boot());
+        let top = library.top();
+        let taps = shapes(top, Layer::Tap);
+        assert_eq!(taps.len(), 12);
+        let outer = top.outline(Layer::Tap).unwrap();
+        let hole = outer.grow(-boot().ring_width_nm);
+        for diffusion in shapes(top, Layer::Diff) {
+            assert_eq!(hole.union(&diffusion), hole);
+        }
+        for well in shapes(top, Layer::Nwell) {
+            let kept = well.grow(HV_NWELL_SPACE_PTAP);
+            assert_eq!(hole.union(&kept), hole);
+        }
+        // the outer ring is the p+ one: its sides lie wholly under psdm
+        let psdm = shapes(top, Layer::Psdm);
+        let outer_sides: Vec<&Rect> = taps.iter().filter(|tap| outer.ring(boot().ring_width_nm).contains(tap)).collect();
+        assert_eq!(outer_sides.len(), 4);
+        for side in outer_sides {
+            let covered: i64 = psdm.iter().filter_map(|implant| implant.intersection(side)).map(|part| part.width() * part.height()).sum();
+            assert_eq!(covered, side.width() * side.height());
+        }
+    }
+
+    #[test]
+    fn packed_tracks_never_overlap() {
+        let mut spans = BTreeMap::new();
+        spans.insert("A".to_string(), (0, 1000));
+        spans.insert("B".to_string(), (1000 + MET2_SPACE, 3000));
+        spans.insert("C".to_string(), (1000 + MET2_SPACE - GRID, 2000));
+        spans.insert("D".to_string(), (500, 4000));
+        let tracks = assign_tracks(&spans, &["D"]);
+        assert_eq!(tracks["D"], 0);
+        assert_eq!(tracks["A"], 1);
+        assert_eq!(tracks["C"], 2);
+        assert_eq!(tracks["B"], 1);
+    }
+}
