@@ -14,6 +14,9 @@ pub enum Layer {
     Met2,
     Via2,
     Met3,
+    Via3,
+    Capm,
+    Met4,
     Nsdm,
     Psdm,
     Hvi,
@@ -39,6 +42,9 @@ impl Layer {
             Layer::Met2 => (69, 20),
             Layer::Via2 => (69, 44),
             Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Capm => (89, 44),
+            Layer::Met4 => (71, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Hvi => (75, 20),
@@ -56,6 +62,7 @@ impl Layer {
             Layer::Met1 => Some((68, 5, 16)),
             Layer::Met2 => Some((69, 5, 16)),
             Layer::Met3 => Some((70, 5, 16)),
+            Layer::Met4 => Some((71, 5, 16)),
             _ => None,
         }
     }
@@ -66,6 +73,7 @@ impl Layer {
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
             Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
             _ => None,
         }
     }

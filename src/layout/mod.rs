@@ -2,6 +2,7 @@ pub mod array;
 pub mod bias;
 pub mod core;
 pub mod geometry;
+pub mod mim;
 pub mod mos;
 pub mod pnp;
 pub mod rules;

@@ -88,6 +88,25 @@ pub const MET3_ENCLOSE_VIA2: i64 = 65; // m3.4
 // METAL 3
 pub const MET3_WIDTH: i64 = 300; // m3.1
 pub const MET3_SPACE: i64 = 300; // m3.2
+pub const MET3_WIDE_SPACE: i64 = 400; // m3.3cd, met3 over 3 um wide
+
+// VIA 3
+pub const VIA3_SIZE: i64 = 200; // via3.1_a, via3.1_b
+pub const VIA3_SPACE: i64 = 200; // via3.2
+pub const MET4_ENCLOSE_VIA3: i64 = 65; // m4.3, applied on every side
+
+// METAL 4
+pub const MET4_WIDTH: i64 = 300; // m4.1
+pub const MET4_SPACE: i64 = 300; // m4.2
+
+// MIM CAPACITOR
+pub const CAPM_WIDTH: i64 = 1000; // capm.1
+pub const CAPM_SPACE: i64 = 840; // capm.2a, between plates on one bottom plate
+pub const CAPM_BOTTOM_PLATE_SPACE: i64 = 1200; // capm.2b, between bottom plates taken as capm grown by capm.3
+pub const MET3_ENCLOSE_CAPM: i64 = 140; // capm.3
+pub const CAPM_ENCLOSE_VIA3: i64 = 140; // capm.4
+pub const CAPM_SPACE_VIA3: i64 = 140; // capm.5, to a via3 outside the plate
+pub const CAPM_SPACE_MET3: i64 = 1340; // capm.11 as Magic holds it; the KLayout deck asks 500 of met3 that touches no capm
 
 /// Narrowest tap ring that still takes a licon with its enclosure.
 pub const TAP_RING_MIN_WIDTH: i64 = LICON_SIZE + 2 * TAP_ENCLOSE_LICON;
@@ -114,6 +133,9 @@ mod tests {
             HVI_ENCLOSE_DIFF, HV_NWELL_SPACE, HV_DIFF_WIDTH, HV_DIFF_SPACE, HV_DIFF_SPACE_TAP,
             HV_NWELL_ENCLOSE_PDIFF, HV_NWELL_ENCLOSE_NTAP, HV_NWELL_SPACE_PTAP,
             HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH,
+            MET3_WIDE_SPACE, VIA3_SIZE, VIA3_SPACE, MET4_ENCLOSE_VIA3, MET4_WIDTH, MET4_SPACE,
+            CAPM_WIDTH, CAPM_SPACE, CAPM_BOTTOM_PLATE_SPACE, MET3_ENCLOSE_CAPM, CAPM_ENCLOSE_VIA3, CAPM_SPACE_VIA3,
+            CAPM_SPACE_MET3,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }
