@@ -1,4 +1,4 @@
-use crate::description::Sized;
+use crate::description::{Capacitor, Sized};
 use crate::layout::geometry::Library;
 use crate::layout::{array, bias, core};
 use crate::netlist;
@@ -20,6 +20,13 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
     let array_library = array::draw(array);
     let bias_library = bias::draw(mirror);
     let core_library = core::draw(dveb, array, &array_library, &bias_library);
+    let capacitor = |sized: &Capacitor| CellViews {
+        name: sized.cell.clone(),
+        library: Library { cells: vec![sized.array().draw(&sized.cell).cell] },
+        spice: netlist::capacitor(sized).to_spice(source),
+        ground: vec![],
+        power: vec![],
+    };
     vec![
         CellViews {
             name: array.cell.clone(),
@@ -42,5 +49,7 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             ground: vec!["VSS"],
             power: vec!["VDD"],
         },
+        capacitor(&sized.hold_cap),
+        capacitor(&sized.emitter_cap),
     ]
 }

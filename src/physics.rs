@@ -32,6 +32,12 @@ pub fn ktc_bound(kelvin: f64, ratio: f64) -> f64 {
     4.0 * BOLTZMANN * kelvin / (lsb * lsb)
 }
 
+/// Least capacitance on each of the two hold nodes. The sampled ΔVEB is their difference, whose
+/// kT/C noise power is the sum of both, so each node needs twice the bound of one.
+pub fn hold_capacitance_bound(kelvin: f64, ratio: f64) -> f64 {
+    2.0 * ktc_bound(kelvin, ratio)
+}
+
 pub fn ktc_noise(kelvin: f64, capacitance: f64) -> f64 {
     (BOLTZMANN * kelvin / capacitance).sqrt()
 }
@@ -106,6 +112,14 @@ mod tests {
         let bound = ktc_bound(373.15, 64.0);
         assert!(close(bound, 160.4e-15, 0.1e-15), "{bound}");
         assert!(close(ktc_bound(300.15, 64.0), 129.0e-15, 0.1e-15));
+    }
+
+    #[test]
+    fn hold_bound_of_the_pair_at_100_celsius() {
+        // 2 * 160.4 fF: the difference of two nodes of 320.8 fF each has the noise of one node of 160.4 fF
+        let bound = hold_capacitance_bound(373.15, 64.0);
+        assert!(close(bound, 320.8e-15, 0.1e-15), "{bound}");
+        assert!(close(ktc_noise(373.15, bound) * 2f64.sqrt(), ktc_noise(373.15, ktc_bound(373.15, 64.0)), 1e-12));
     }
 
     #[test]

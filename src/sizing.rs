@@ -1,10 +1,11 @@
 use anyhow::{bail, Result};
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
-use crate::description::{grid_nm, Bias, Core, Description, DescriptionError, PnpArray, Sized};
+use crate::description::{grid_nm, Bias, Capacitor, Core, Description, DescriptionError, PnpArray, Sized};
 use crate::gmid::Tables;
+use crate::kit::{MimCorner, MIM_LOW, MIM_TYPICAL};
 use crate::layout::rules::{DIFF_SPACE, MET3_WIDTH, TAP_RING_MIN_WIDTH};
-use crate::physics::{delta_veb, delta_veb_slope, kelvin, ktc_bound};
+use crate::physics::{delta_veb, delta_veb_slope, hold_capacitance_bound, kelvin};
 use crate::predict::{finger_point, pnp_sigma, sigma_parts, CoreCurrents, SigmaParts};
 
 /// Corner and temperature at which the mismatch is specified.
@@ -16,6 +17,12 @@ const HEADROOM_CORNER: &str = "ss";
 
 /// Step of the finger-width search.
 const WIDTH_STEP_NM: i64 = 50;
+
+/// Every capacitor meets its target at the low MiM corner, which the ss and ff corners load.
+const CAPACITOR_CORNER: MimCorner = MIM_LOW;
+
+/// Most unit plates in one capacitor.
+const MOST_UNITS: u32 = 1024;
 
 pub struct Report {
     pub lines: Vec<String>,
@@ -150,13 +157,49 @@ pub fn size_mirror(description: &Description, array: &PnpArray, tables: &Tables)
     }
 }
 
+/// Fewest units that meet `target` and fill a near-square array, columns first, with at most
+/// twice as many columns as rows; none past MOST_UNITS.
+pub fn arrangement(unit: f64, target: f64) -> Option<(u32, u32)> {
+    (1..=MOST_UNITS).filter(|units| *units as f64 * unit >= target).find_map(|units| {
+        let rows = (1..=units).take_while(|rows| rows * rows <= units).filter(|rows| units % rows == 0).last()?;
+        let columns = units / rows;
+        (columns <= 2 * rows).then_some((columns, rows))
+    })
+}
+
+/// Hold and emitter capacitors, each the fewest units that meet its target at the low MiM corner.
+fn capacitors(description: &Description, density_ratio: f64) -> Result<(Capacitor, Capacitor), DescriptionError> {
+    let choice = &description.capacitors;
+    let hot = description.requirements.temp_max_c;
+    let bound = hold_capacitance_bound(kelvin(hot), density_ratio);
+    if choice.hold_pf * 1e-12 < bound {
+        return Err(DescriptionError(format!(
+            "hold_pf = {} pF is below the kT/C bound of {:.1} fF per hold node at {hot} C",
+            choice.hold_pf,
+            bound * 1e15
+        )));
+    }
+    let unit_width_nm = grid_nm("unit_width_um", choice.unit_width_um)?;
+    let unit_length_nm = grid_nm("unit_length_um", choice.unit_length_um)?;
+    let unit = CAPACITOR_CORNER.capacitance(unit_width_nm as f64 / 1000.0, unit_length_nm as f64 / 1000.0);
+    let size = |name: &str, cell: &str, target_pf: f64| {
+        let (columns, rows) = arrangement(unit, target_pf * 1e-12).ok_or_else(|| {
+            DescriptionError(format!("{name} = {target_pf} pF takes more than {MOST_UNITS} units of {} x {} um", choice.unit_width_um, choice.unit_length_um))
+        })?;
+        Ok(Capacitor { cell: cell.into(), unit_width_nm, unit_length_nm, columns, rows })
+    };
+    Ok((size("hold_pf", &choice.hold_cell, choice.hold_pf)?, size("emitter_pf", &choice.emitter_cell, choice.emitter_pf)?))
+}
+
 /// The checks that need no table, run before the tables are read.
 pub fn check(description: &Description) -> Result<(), DescriptionError> {
-    pnp_array(description).map(|_| ())
+    let array = pnp_array(description)?;
+    capacitors(description, array.density_ratio).map(|_| ())
 }
 
 pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report)> {
     let array = pnp_array(description)?;
+    let (hold_cap, emitter_cap) = capacitors(description, array.density_ratio)?;
     let mirror = size_mirror(description, &array, tables)?;
     let core = &description.core;
     let sized = Sized {
@@ -168,11 +211,32 @@ pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report
             spacing_nm: grid_nm("spacing_um", core.spacing_um)?,
             route_width_nm: grid_nm("route_width_um", core.route_width_um)?,
         },
+        hold_cap,
+        emitter_cap,
     };
     sized.validate()?;
     let mut report = report(description, sized.pnp_array.density_ratio);
     report.lines.extend(mirror_report(description, &mirror));
+    let choice = &description.capacitors;
+    report.lines.push(capacitor_report("hold", &sized.hold_cap, choice.hold_pf));
+    report.lines.push(capacitor_report("emitter", &sized.emitter_cap, choice.emitter_pf));
     Ok((sized, report))
+}
+
+fn capacitor_report(role: &str, capacitor: &Capacitor, target_pf: f64) -> String {
+    let array = capacitor.array();
+    format!(
+        "{role} capacitor {}: {} x {} units of {:.3} x {:.3} um, {:.3} pF at the {} MiM corner, {:.3} pF {} (target {target_pf} pF)",
+        capacitor.cell,
+        capacitor.columns,
+        capacitor.rows,
+        capacitor.unit_width_nm as f64 / 1000.0,
+        capacitor.unit_length_nm as f64 / 1000.0,
+        1e12 * array.capacitance(&CAPACITOR_CORNER),
+        CAPACITOR_CORNER.name,
+        1e12 * array.capacitance(&MIM_TYPICAL),
+        MIM_TYPICAL.name,
+    )
 }
 
 fn mirror_report(description: &Description, mirror: &MirrorSizing) -> Vec<String> {
@@ -221,7 +285,7 @@ fn report(description: &Description, ratio: f64) -> Report {
         100.0 * (swing - published) / published
     ));
     for celsius in [27.0, hot] {
-        lines.push(format!("kT/C bound at {celsius} C = {:.1} fF per hold node", 1e15 * ktc_bound(kelvin(celsius), ratio)));
+        lines.push(format!("kT/C bound at {celsius} C = {:.1} fF per hold node", 1e15 * hold_capacitance_bound(kelvin(celsius), ratio)));
     }
     Report { lines }
 }
@@ -259,6 +323,64 @@ mod tests {
         assert!(error.0.contains("ring_width_um"), "{error}");
         description.pnp.ring_width_um = 0.41;
         pnp_array(&description).unwrap();
+    }
+
+    #[test]
+    fn arrangement_is_the_fewest_near_square_units() {
+        assert_eq!(arrangement(1.0, 1.0), Some((1, 1)));
+        assert_eq!(arrangement(1.0, 2.0), Some((2, 1)));
+        assert_eq!(arrangement(1.0, 2.5), Some((2, 2))); // three in a row is not near square
+        assert_eq!(arrangement(1.0, 9.0), Some((3, 3)));
+        assert_eq!(arrangement(1.0, 9.000001), Some((4, 3))); // 10 and 11 only split into long rows
+        assert_eq!(arrangement(1.0, 22.5), Some((6, 4)));
+        assert_eq!(arrangement(2.0, 45.0), Some((6, 4)));
+        assert_eq!(arrangement(1.0, 1024.0), Some((32, 32)));
+        assert_eq!(arrangement(1.0, 1024.5), None);
+    }
+
+    #[test]
+    fn capacitors_meet_their_targets_at_the_low_corner() {
+        let description = good();
+        let (hold, emitter) = capacitors(&description, 64.0).unwrap();
+        assert_eq!((hold.columns, hold.rows, hold.unit_width_nm, hold.unit_length_nm), (4, 3, 11000, 11000));
+        assert_eq!((emitter.columns, emitter.rows), (6, 4));
+        assert_eq!(hold.cell, "magpie_hold_cap");
+        assert_eq!(emitter.cell, "magpie_emitter_cap");
+
+        // 3 x 3 and 5 x 4 are the next smaller near-square arrays and miss. 23 units would meet 5 pF, but only in one row.
+        let unit = MIM_LOW.capacitance(11.0, 11.0);
+        for (capacitor, target, smaller) in [(&hold, 2.5e-12, 9.0), (&emitter, 5.0e-12, 20.0)] {
+            assert!(capacitor.array().capacitance(&MIM_LOW) >= target);
+            assert!(smaller * unit < target);
+        }
+        assert!(23.0 * unit >= 5.0e-12);
+    }
+
+    #[test]
+    fn hold_capacitor_at_the_ktc_bound() {
+        // 320.9 fF per hold node at 100 C and N = 64
+        let mut description = good();
+        description.capacitors.hold_pf = 0.321;
+        capacitors(&description, 64.0).unwrap();
+        description.capacitors.hold_pf = 0.320;
+        let error = check(&description).unwrap_err();
+        assert!(error.0.contains("hold_pf = 0.32 pF is below the kT/C bound of 320.9 fF"), "{error}");
+
+        // a hotter top of the range raises the bound past the same capacitor
+        description.capacitors.hold_pf = 0.321;
+        description.requirements.temp_max_c = 101.0;
+        assert!(check(&description).is_err());
+    }
+
+    #[test]
+    fn too_many_units_are_refused() {
+        // 1024 units of 11 x 11 um give 222.8 pF at the low corner
+        let mut description = good();
+        description.capacitors.emitter_pf = 222.7;
+        assert_eq!(capacitors(&description, 64.0).unwrap().1.columns, 32);
+        description.capacitors.emitter_pf = 222.8;
+        let error = capacitors(&description, 64.0).unwrap_err();
+        assert!(error.0.contains("emitter_pf = 222.8 pF takes more than 1024 units of 11 x 11 um"), "{error}");
     }
 
     #[test]

@@ -79,6 +79,21 @@ fn ring_too_narrow_for_its_contacts() {
 }
 
 #[test]
+fn hold_capacitor_under_the_ktc_bound() {
+    rejected("hold_under_ktc", "hold_pf = 0.32 pF is below the kT/C bound");
+}
+
+#[test]
+fn capacitor_unit_under_capm_1() {
+    rejected("unit_under_capm", "unit_width_um = 995 nm is below the 1000 nm that capm.1 allows");
+}
+
+#[test]
+fn capacitor_unit_off_the_grid() {
+    rejected("unit_off_grid", "unit_length_um = 11.002 um is off the 5 nm grid");
+}
+
+#[test]
 fn garbled_description() {
     rejected("garbled", "garbled.toml");
 }
@@ -105,6 +120,8 @@ fn good_description_gives_every_view() {
     for view in ["cells/magpie_pnp_array.spice", "gds/magpie_pnp_array.gds", "lef/magpie_pnp_array.lef"] {
         assert!(out.join(view).metadata().unwrap().len() > 0, "{view}");
     }
+    assert!(text.contains("[hold_cap]\ncell = \"magpie_hold_cap\"\nunit_width_nm = 11000\nunit_length_nm = 11000\ncolumns = 4\nrows = 3\n"), "{text}");
+    assert!(text.contains("[emitter_cap]\ncell = \"magpie_emitter_cap\""), "{text}");
     fs::remove_dir_all(out).unwrap();
 }
 
@@ -128,7 +145,7 @@ fn committed_sized_description_gives_every_cell() {
     let out = scratch("committed");
     let views = magpie(&["views", committed_sized().to_str().unwrap(), "--out", out.to_str().unwrap()]);
     assert!(views.status.success(), "{}", String::from_utf8_lossy(&views.stderr));
-    for cell in ["magpie_pnp_array", "magpie_bias", "magpie_dveb_core"] {
+    for cell in ["magpie_pnp_array", "magpie_bias", "magpie_dveb_core", "magpie_hold_cap", "magpie_emitter_cap"] {
         for view in [format!("cells/{cell}.spice"), format!("gds/{cell}.gds"), format!("lef/{cell}.lef")] {
             assert!(out.join(&view).metadata().unwrap().len() > 0, "{view}");
         }

@@ -5,10 +5,12 @@ use serde::{Deserialize, Serialize};
 
 pub mod array;
 pub mod bias;
+pub mod capacitors;
 pub mod core;
 
 pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
 pub use bias::{Bias, BiasChoice};
+pub use capacitors::{Capacitor, CapacitorChoice};
 pub use core::{Core, CoreChoice};
 
 pub const KIT: &str = "sky130";
@@ -38,6 +40,7 @@ pub struct Description {
     pub pnp: PnpChoice,
     pub bias: BiasChoice,
     pub core: CoreChoice,
+    pub capacitors: CapacitorChoice,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -66,6 +69,8 @@ pub struct Sized {
     pub pnp_array: PnpArray,
     pub bias: Bias,
     pub core: Core,
+    pub hold_cap: Capacitor,
+    pub emitter_cap: Capacitor,
 }
 
 // READING
@@ -165,6 +170,7 @@ impl Description {
         self.pnp.validate()?;
         self.bias.validate()?;
         self.core.validate()?;
+        self.capacitors.validate()?;
         Ok(())
     }
 }
@@ -176,6 +182,8 @@ impl Sized {
         self.pnp_array.validate()?;
         self.bias.validate()?;
         self.core.validate()?;
+        self.hold_cap.validate()?;
+        self.emitter_cap.validate()?;
 
         // figures derived from the sizes must agree with them
         let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
@@ -185,7 +193,7 @@ impl Sized {
                 self.pnp_array.density_ratio
             ));
         }
-        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell];
+        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell];
         if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
             return fail("every cell of the block needs a name of its own");
         }
@@ -237,6 +245,14 @@ route_width_um = 0.5
 cell = "magpie_dveb_core"
 spacing_um = 2.0
 route_width_um = 1.0
+
+[capacitors]
+hold_pf = 2.5
+emitter_pf = 5.0
+unit_width_um = 11.0
+unit_length_um = 11.0
+hold_cell = "magpie_hold_cap"
+emitter_cell = "magpie_emitter_cap"
 "#;
 
     pub fn array(placement: [&str; 3]) -> PnpArray {
@@ -269,6 +285,10 @@ route_width_um = 1.0
         Core { cell: "magpie_dveb_core".into(), spacing_nm: 2000, route_width_nm: 1000 }
     }
 
+    pub fn capacitor(cell: &str, columns: u32, rows: u32) -> Capacitor {
+        Capacitor { cell: cell.into(), unit_width_nm: 11000, unit_length_nm: 11000, columns, rows }
+    }
+
     pub const MIRROR: &str = "DAAAAAAAABRRBAAAAAAAAD";
 
     pub fn sized() -> Sized {
@@ -277,6 +297,8 @@ route_width_um = 1.0
             pnp_array: array(["222", "212", "222"]),
             bias: bias(MIRROR),
             core: core(),
+            hold_cap: capacitor("magpie_hold_cap", 4, 3),
+            emitter_cap: capacitor("magpie_emitter_cap", 5, 5),
         }
     }
 
@@ -439,5 +461,36 @@ mod tests {
         let mut sized = tests_support::sized();
         sized.core.cell = "magpie_bias".into();
         assert!(sized.validate().unwrap_err().0.contains("name of its own"));
+        let mut sized = tests_support::sized();
+        sized.emitter_cap.cell = "magpie_hold_cap".into();
+        assert!(sized.validate().unwrap_err().0.contains("name of its own"));
+        let text = GOOD.replace("emitter_cell = \"magpie_emitter_cap\"", "emitter_cell = \"magpie_hold_cap\"");
+        assert!(error_of(&text).contains("names of their own"));
+    }
+
+    #[test]
+    fn capacitor_unit_at_capm_1() {
+        check(&GOOD.replace("unit_width_um = 11.0", "unit_width_um = 1.0")).unwrap();
+        assert!(error_of(&GOOD.replace("unit_width_um = 11.0", "unit_width_um = 0.995")).contains("capm.1"));
+        assert!(error_of(&GOOD.replace("unit_length_um = 11.0", "unit_length_um = 0.995")).contains("unit_length_um"));
+        assert!(error_of(&GOOD.replace("unit_length_um = 11.0", "unit_length_um = 11.002")).contains("grid"));
+        assert!(error_of(&GOOD.replace("hold_pf = 2.5", "hold_pf = 0.0")).contains("hold_pf"));
+        assert!(error_of(&GOOD.replace("emitter_pf = 5.0", "emitter_pf = -5.0")).contains("emitter_pf"));
+        assert!(error_of(&GOOD.replace("hold_pf = 2.5\n", "")).contains("hold_pf"));
+    }
+
+    #[test]
+    fn sized_capacitor_checks() {
+        let at = |change: &dyn Fn(&mut Capacitor)| {
+            let mut sized = tests_support::sized();
+            change(&mut sized.hold_cap);
+            sized.validate()
+        };
+        at(&|c| c.unit_width_nm = 1000).unwrap();
+        assert!(at(&|c| c.unit_width_nm = 995).unwrap_err().0.contains("unit_width_nm"));
+        assert!(at(&|c| c.unit_length_nm = 995).unwrap_err().0.contains("unit_length_nm"));
+        assert!(at(&|c| c.unit_length_nm = 11002).unwrap_err().0.contains("grid"));
+        assert!(at(&|c| c.columns = 0).unwrap_err().0.contains("columns"));
+        assert!(at(&|c| c.rows = 0).unwrap_err().0.contains("rows"));
     }
 }

@@ -39,3 +39,13 @@ route_width_um = 0.5
 cell = "magpie_dveb_core"
 spacing_um = 2.0
 route_width_um = 1.0
+
+# CAPACITORS
+# cap_mim_m3_1 unit plates, sized to meet each target at the low MiM corner
+[capacitors]
+hold_pf = 2.5    # on each hold node
+emitter_pf = 5.0 # on each emitter, equal on both
+unit_width_um = 11.0
+unit_length_um = 11.0
+hold_cell = "magpie_hold_cap"
+emitter_cell = "magpie_emitter_cap"
