@@ -3,6 +3,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VIEWS := build/views
 GMID := build/gmid
 DESIGNS := frontend
+# Cells that hold transistors or PNPs. The MiM capacitor cells are left out because they hold no
+# device that needs a guard ring, and the check refuses a cell in which it finds none.
+GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
 	mismatch-study
@@ -39,8 +42,8 @@ commit-views: $(MAGPIE) $(GMID)/manifest.txt
 
 # CHECKS
 guard-rings: views
-	status=0; for gds in $(VIEWS)/gds/*.gds; do \
-		$(PYTHON_EXE) checks/guard_rings.py $$gds || status=1; \
+	status=0; for cell in $(GUARDED_CELLS); do \
+		$(PYTHON_EXE) checks/guard_rings.py $(VIEWS)/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
 signoff: views

@@ -79,16 +79,18 @@ that will carry its test.
      - Fault not caught
      - Capacitors are drawn as unit plates on one bottom plate at exactly capm.2a, with capm.2b as a
        constant of its own.
-     - Not built yet. The MiM generator brings a unit test of the drawn gap and the
-       ``mim_spacing_cut`` fault run.
+     - The unit test ``neighbouring_plates_are_exactly_capm_space_apart`` (src/layout/mim.rs), and
+       the planted fault ``mim_spacing_cut`` (tests/faults/mim_spacing_cut.patch), which cuts the
+       constant to 0.7 µm and is caught by DRC (capm.2a) in every signoff run.
    * - DR-9
      - Every planned patch changes Rust source or a sized description, and without a build step the
        copy's views stay clean.
      - Faults not caught
      - Every ``[[fault]]`` has ``build = "make views"``, which rebuilds the tool and the views in
        the copy.
-     - The faults check of every signoff run. The three faults in place now
-       (``guard_ring_removed``, ``pnp_four_units_lvs``, ``committed_view_edited``) all use it.
+     - The faults check of every signoff run. The four faults in place now
+       (``guard_ring_removed``, ``pnp_four_units_lvs``, ``committed_view_edited``,
+       ``mim_spacing_cut``) all use it.
 
 Second review
 -------------

@@ -18,7 +18,7 @@ Other targets:
 | `make views` | builds the tool, writes build/views/frontend.sized.toml and draws every view from the committed designs/frontend.sized.toml |
 | `make commit-views` | sizes afresh, then refreshes the committed copies under designs/, cells/ and lef/ |
 | `make gmid` | builds the tool and runs `magpie gmid designs/gmid.toml --out build/gmid`, the gm/ID and PNP tables that sizing reads |
-| `make guard-rings` | runs checks/guard_rings.py on every GDS under build/views/gds |
+| `make guard-rings` | runs checks/guard_rings.py on the GDS of every cell that holds transistors or PNPs (`GUARDED_CELLS` in the Makefile) |
 | `make signoff` | `signoff run signoff/magpie.toml` |
 | `make predict` | prints the tool's predictions at the committed sizes |
 | `make compare` | holds the predictions against the figures of the last signoff run (build/signoff/magpie/spec/values.csv) |
@@ -32,7 +32,7 @@ The tool itself:
     magpie predict designs/frontend.sized.toml     # predicted DC ΔVEB, swing and mismatch of the DC core
     magpie compare designs/frontend.sized.toml     # the same against signoff's figures
 
-A description with an unknown key, a missing value, a zero or negative size, a length off the 5 nm grid, a kit other than sky130, a ring too narrow for its contacts or a mirror or core size below its rule limit is refused with one error line and exit status 2, and no file is written. Every view is written through a temporary name, so a failed run leaves nothing half written.
+A description with an unknown key, a missing value, a zero or negative size, a length off the 5 nm grid, a kit other than sky130, a ring too narrow for its contacts, a mirror or core size below its rule limit, a hold capacitor under its kT/C bound or a capacitor unit narrower than capm.1 is refused with one error line and exit status 2, and no file is written. Every view is written through a temporary name, so a failed run leaves nothing half written.
 
 ## Tools the project needs
 
@@ -85,6 +85,36 @@ The three buses run the full height of the cell, so each can also be reached at 
 | IREF | met2, top edge | reference current in |
 | E1 | met3, top edge | emitter of Q1 and output of the A fingers |
 | E2 | met3, bottom edge | emitters of Q2 and output of the B fingers |
+
+## The MiM capacitors
+
+`magpie_hold_cap` and `magpie_emitter_cap` are arrays of sky130_fd_pr__cap_mim_m3_1 unit plates, drawn by our own generator (src/layout/mim.rs). Every plate of one capacitor sits on one shared met3 bottom plate, exactly 0.84 µm from its neighbours (capm.2a), and the bottom plate encloses the plates by 0.14 µm (capm.3). Each column of plates carries a 1 µm met4 strap with via3 on every plate, and the straps end in a met4 band above the bottom plate. The bottom plate reaches 1 µm below the plates, which gives the bottom terminal room clear of every plate.
+
+| Port | Layer | Description |
+|---|---|---|
+| TOP | met4, top edge | top plates |
+| BOT | met3, bottom edge | bottom plate |
+
+Two capacitors placed side by side need 1.2 µm between their bottom plates (capm.2b, `mim::least_distance`). That rule never applies inside one capacitor, so cutting the capm.2a constant changes the drawn gap and fails DRC. The generator takes any unit size and any number of columns and rows, and the boost capacitor of the boot switch will use it too.
+
+`magpie size` reads the targets and the unit plate from the `[capacitors]` section and gives each capacitor the fewest units whose capacitance at the low MiM corner meets its target. The units must fill a near-square array, with at least as many columns as rows and at most twice as many. A hold capacitor under 320.9 fF is refused: that is 4kT/V_LSB² at 100 °C, with one degree of ΔVEB as the LSB, taken twice because the sampled ΔVEB is the difference of two hold nodes.
+
+The capacitance of one plate is the kit's ca·(W + dw)·(L + dw) (models_capacitors.spice of the combined library, which signoff loads). The corner moves ca and dw together, and signoff's cap = "low" loads parameters_cap_low.spice for the ss and ff corners. The constants are read back from the kit by a cargo test, and tests/capacitance.rs holds them against one AC run of a 10 x 10 µm device in each section.
+
+| MiM corner | ca, fF/µm² | dw, µm | One 11 x 11 µm unit |
+|---|---|---|---|
+| typical (parameters_cap_nom.spice) | 2.00 | 0.150 | 248.6 fF |
+| low (parameters_cap_low.spice) | 1.78 | 0.055 | 217.5 fF |
+| high (parameters_cap_high.spice) | 2.23 | 0.245 | 282.0 fF |
+
+| Cell | Target | Units of 11 x 11 µm | Low corner | Typical |
+|---|---|---|---|---|
+| magpie_hold_cap | 2.5 pF | 4 x 3 | 2.610 pF | 2.984 pF |
+| magpie_emitter_cap | 5.0 pF | 6 x 4 | 5.221 pF | 5.967 pF |
+
+The netlist lists one kit device per plate (`XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11`), top plate first, as Magic extracts it. Magic gives w along x and l along y, so a unit's width is drawn along x. netgen merges the parallel plates and compares their area. Both cells are extracted with parasitics = "c", because Magic's resistance extraction is not run on cells without a MOS device.
+
+Note that Magic counts met4 over a plate as coupling to the bottom plate, about 0.1 fF/µm², which the plate itself shields in silicon. In a trial extraction, a met4 sheet over the whole array put 139 fF of such coupling between TOP and BOT of the hold capacitor, so the straps are kept narrow. The extracted hold capacitor now carries 35 fF between its terminals and the emitter capacitor 68 fF.
 
 ## gm/ID and PNP tables
 
@@ -192,6 +222,8 @@ a 1 µA reference.
 | DC ΔVEB of the core, predicted against ngspice | −0.13 to −0.19 % at tt, ss and ff, 0, 27 and 100 °C (tolerance 0.5 %) | `make compare` after the same run |
 | Area of magpie_bias | 998.0 µm² | the same run |
 | Area of magpie_dveb_core | 2020 µm² | the same run |
+| Area of magpie_hold_cap and magpie_emitter_cap | 1729.7 µm² (46.80 x 36.96 µm) and 3439.4 µm² (70.48 x 48.80 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt,faults`, 2026-12-22 |
+| Wiring capacitance of magpie_hold_cap and magpie_emitter_cap, extracted | 69.7 fF and 132.2 fF, of which 34.7 fF and 67.6 fF lie between TOP and BOT | the same run |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
@@ -259,6 +291,7 @@ A run with an emitter outside 0.2 to 1.2 V or IREF not between the rails prints 
 | guard_ring_removed | the generator skips the array's outer ring | the guard-ring check, "guard ring missing" |
 | pnp_four_units_lvs | the layout draws four Q2 units, the schematic keeps eight | lvs |
 | committed_view_edited | a hand edit of the committed netlist | rebuilt |
+| mim_spacing_cut | CAPM_SPACE cut from 0.84 to 0.7 µm, below capm.2a | drc (capm.2a) |
 
 Every fault is rebuilt in signoff's copy with `make views`.
 
