@@ -60,6 +60,16 @@ pub fn ratio_error_degrees(kelvin: f64, ratio: f64, ideality: f64, epsilon: f64)
     ideality * thermal_voltage(kelvin) * (1.0 + epsilon).ln() / delta_veb_slope(ratio)
 }
 
+// BOOST
+/// Boosted VGS of the switch during track.
+///
+/// The boost capacitor `boost` is charged to VDD with the top-plate parasitic `top` (to ground) charged
+/// with it. The top plate is joined to the gate, whose capacitance `gate` faces the channel at `vin`, and then
+/// the bottom plate moves from ground to `vin`. With `top` = 0 this is VDD·Cb/(Cb + Cp).
+pub fn boosted_vgs(vdd: f64, vin: f64, boost: f64, gate: f64, top: f64) -> f64 {
+    (vdd * (boost + top) - vin * top) / (boost + top + gate)
+}
+
 /// Root sum of squares.
 pub fn rss(parts: &[f64]) -> f64 {
     parts.iter().map(|part| part * part).sum::<f64>().sqrt()
@@ -148,6 +158,18 @@ mod tests {
         assert!(close(degrees, 0.7181, 0.0005), "{degrees}");
         assert!(ratio_error_degrees(300.15, 64.0, 1.0, -0.01) < 0.0);
         assert!(close(ratio_error_degrees(300.15, 64.0, 1.03, 0.01), 1.03 * degrees, 1e-9));
+    }
+
+    #[test]
+    fn boost_charge_sharing() {
+        // 2.5 V * 1 pF / (1 pF + 40 fF) = 2.4038 V
+        assert!(close(boosted_vgs(2.5, 0.7, 1e-12, 40e-15, 0.0), 2.4038, 0.0001));
+
+        // 30 fF on the top plate: (2.5 * 1.03 pF - 0.7 * 30 fF) / 1.07 pF = 2.3869 V
+        assert!(close(boosted_vgs(2.5, 0.7, 1e-12, 40e-15, 30e-15), 2.3869, 0.0001));
+
+        // swapping the boost and gate capacitances gives the small share, not the large one
+        assert!(boosted_vgs(2.5, 0.7, 40e-15, 1e-12, 0.0) < 0.1);
     }
 
     #[test]

@@ -1,9 +1,10 @@
 use anyhow::{Context, Result};
 
+use crate::description::boot::Boot;
 use crate::description::{Bias, PnpArray};
 use crate::gmid::{MosTable, Tables};
 use crate::kit;
-use crate::physics::{delta_veb, kelvin, pelgrom_sigma, ratio_error_degrees, ratio_sigma, rss};
+use crate::physics::{boosted_vgs, delta_veb, kelvin, pelgrom_sigma, ratio_error_degrees, ratio_sigma, rss};
 
 /// Operating point of one mirror finger in saturation, from the table.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -114,4 +115,60 @@ pub fn dc_dveb(tables: &Tables, corner: &str, celsius: f64, ratio: f64, currents
     // Q1's output sits ΔVEB closer to VDD, so its VSD is smaller by ΔVEB
     let epsilon = -finger.gds_over_id * ideal;
     Ok(ideal + ideality * crate::physics::thermal_voltage(kelvin(celsius)) * (1.0 + epsilon).ln())
+}
+
+// BOOT SWITCH
+/// MiM corner that the signoff corner pairs with the MOS corner.
+pub fn mim_corner(corner: &str) -> &'static kit::MimCorner {
+    if corner == "tt" { &kit::MIM_TYPICAL } else { &kit::MIM_LOW }
+}
+
+pub fn boost_capacitance(boot: &Boot, corner: &kit::MimCorner) -> f64 {
+    let cap = boot.boost_cap;
+    let unit = corner.capacitance(cap.unit_width_nm as f64 / 1000.0, cap.unit_length_nm as f64 / 1000.0);
+    unit * (cap.columns * cap.rows) as f64
+}
+
+/// The switch during track at one condition.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct BootPoint {
+    pub vin: f64,
+    pub vgs: f64,
+    pub gate: f64, // F, switch gates and the gate's own parasitic
+    pub ron: f64,
+}
+
+/// Boosted VGS and on-resistance of the switch at input `vin`, with the table's gate capacitance.
+pub fn boot_point(table: &MosTable, boot: &Boot, boost: f64, vdd: f64, vin: f64) -> Result<BootPoint> {
+    let width = boot.switch_finger_width_nm as f64 / 1000.0;
+    let length = boot.switch_length_nm as f64 / 1000.0;
+    let fingers = boot.switch_fingers as f64;
+    let top = boot.top_parasitic_ff * 1e-15;
+
+    // the gate capacitance follows the boosted VGS, which it sets
+    let mut vgs = boosted_vgs(vdd, vin, boost, boot.gate_parasitic_ff * 1e-15, top);
+    let mut gate = 0.0;
+    for _ in 0..4 {
+        let point = table.at(width, length, vin, vgs)?;
+        gate = fingers * point.cgg_lin + boot.gate_parasitic_ff * 1e-15;
+        vgs = boosted_vgs(vdd, vin, boost, gate, top);
+    }
+    let point = table.at(width, length, vin, vgs)?;
+    Ok(BootPoint { vin, vgs, gate, ron: 1.0 / (fingers * point.gds_lin) })
+}
+
+/// Emitter voltages of Q1 and Q2 at their bias currents.
+pub fn emitters(tables: &Tables, corner: &str, celsius: f64, currents: CoreCurrents) -> Result<(f64, f64)> {
+    let pnp = tables.pnp(corner, celsius)?;
+    Ok((pnp.veb(currents.q1)?, pnp.veb(currents.q2_unit)?))
+}
+
+/// The larger on-resistance of the two switches, each at its own emitter.
+pub fn boot_ron(tables: &Tables, boot: &Boot, corner: &str, celsius: f64, vdd: f64, currents: CoreCurrents) -> Result<BootPoint> {
+    let table = tables.mos(&boot.nfet, corner, celsius)?;
+    let boost = boost_capacitance(boot, mim_corner(corner));
+    let (q1, q2) = emitters(tables, corner, celsius, currents)?;
+    let first = boot_point(table, boot, boost, vdd, q1)?;
+    let second = boot_point(table, boot, boost, vdd, q2)?;
+    Ok(if first.ron >= second.ron { first } else { second })
 }

@@ -1,12 +1,13 @@
 use anyhow::{bail, Result};
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
-use crate::description::{grid_nm, Bias, Capacitor, Core, Description, DescriptionError, PnpArray, Sized};
+use crate::description::boot::{Boot, BoostCap, Device, DeviceChoice, Roles, NFET, PFET};
+use crate::description::{grid_nm, Bias, Capacitor, Core, Description, DescriptionError, PnpArray, Sized, GRID_NM};
 use crate::gmid::Tables;
 use crate::kit::{MimCorner, MIM_LOW, MIM_TYPICAL};
 use crate::layout::rules::{DIFF_SPACE, MET3_WIDTH, TAP_RING_MIN_WIDTH};
 use crate::physics::{delta_veb, delta_veb_slope, hold_capacitance_bound, kelvin};
-use crate::predict::{finger_point, pnp_sigma, sigma_parts, CoreCurrents, SigmaParts};
+use crate::predict::{boost_capacitance, boot_ron, finger_point, pnp_sigma, sigma_parts, BootPoint, CoreCurrents, SigmaParts};
 
 /// Corner and temperature at which the mismatch is specified.
 const MISMATCH_CORNER: &str = "tt";
@@ -14,6 +15,9 @@ const MISMATCH_CELSIUS: f64 = 27.0;
 
 /// The headroom of the mirror is worked where it is least.
 const HEADROOM_CORNER: &str = "ss";
+
+/// MOS corners of the specification.
+const BOOT_CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 
 /// Step of the finger-width search.
 const WIDTH_STEP_NM: i64 = 50;
@@ -191,6 +195,134 @@ fn capacitors(description: &Description, density_ratio: f64) -> Result<(Capacito
     Ok((size("hold_pf", &choice.hold_cell, choice.hold_pf)?, size("emitter_pf", &choice.emitter_cell, choice.emitter_pf)?))
 }
 
+/// The sized boot switch with the figures that chose it.
+pub struct BootSizing {
+    pub boot: Boot,
+    pub worst: BootPoint,
+    pub worst_at: (&'static str, f64),
+    pub least_vgs: BootPoint,
+    pub least_vgs_at: (&'static str, f64),
+}
+
+/// Square boost plates, as near a square array as the count allows, fewest first.
+fn boost_arrays(unit_nm: i64) -> impl Iterator<Item = BoostCap> {
+    (1u32..=64).map(move |units| {
+        let columns = (units as f64).sqrt().ceil() as u32;
+        let rows = units.div_ceil(columns);
+        BoostCap { unit_width_nm: unit_nm, unit_length_nm: unit_nm, columns, rows }
+    })
+}
+
+/// Worst point over the corners and temperatures at the lowest supply, by `key`.
+fn worst_boot(
+    tables: &Tables,
+    boot: &Boot,
+    description: &Description,
+    currents: CoreCurrents,
+    key: fn(&BootPoint) -> f64,
+) -> Result<(BootPoint, (&'static str, f64))> {
+    let requirements = &description.requirements;
+    let mut worst: Option<(BootPoint, (&'static str, f64))> = None;
+    for corner in BOOT_CORNERS {
+        for celsius in [requirements.temp_min_c, 27.0, requirements.temp_max_c] {
+            let point = boot_ron(tables, boot, corner, celsius, requirements.supply_min_v, currents)?;
+            if worst.as_ref().is_none_or(|(held, _)| key(&point) > key(held)) {
+                worst = Some((point, (corner, celsius)));
+            }
+        }
+    }
+    worst.ok_or_else(|| anyhow::anyhow!("no corner to size the boot switch at"))
+}
+
+/// Least boost capacitor that keeps the boosted VGS above its share of VDD, then the narrowest switch that
+/// meets Ron with margin, both at the lowest supply; repeated until neither moves, because the switch's gate
+/// capacitance is part of the charge sharing.
+pub fn size_boot(description: &Description, array: &PnpArray, bias: &Bias, tables: &Tables) -> Result<BootSizing> {
+    let choice = &description.boot;
+    let supply = description.requirements.supply_min_v;
+    let currents = CoreCurrents::new(bias.reference_current_ua * 1e-6, bias, array);
+    let nm = |name: &str, value: f64| grid_nm(name, value);
+    let device = |name: &'static str, choice: DeviceChoice| -> Result<Device, DescriptionError> {
+        Ok(Device { width_nm: nm(name, choice.width_um)?, length_nm: nm(name, choice.length_um)? })
+    };
+    let roles = &choice.devices;
+    let unit_nm = nm("boost_unit_um", choice.boost_unit_um)?;
+    let widest_nm = nm("switch_finger_max_um", choice.switch_finger_max_um)?;
+    let mut boot = Boot {
+        cell: choice.cell.clone(),
+        nfet: NFET.into(),
+        pfet: PFET.into(),
+        switch_finger_width_nm: widest_nm,
+        switch_fingers: 1,
+        switch_length_nm: nm("switch_length_um", choice.switch_length_um)?,
+        boost_cap: BoostCap { unit_width_nm: unit_nm, unit_length_nm: unit_nm, columns: 1, rows: 1 },
+        gate_parasitic_ff: choice.gate_parasitic_ff,
+        top_parasitic_ff: choice.top_parasitic_ff,
+        devices: Roles {
+            logic_nfet: device("logic_nfet", roles.logic_nfet)?,
+            logic_pfet: device("logic_pfet", roles.logic_pfet)?,
+            nand_pfet: device("nand_pfet", roles.nand_pfet)?,
+            delay_nfet: device("delay_nfet", roles.delay_nfet)?,
+            delay_pfet: device("delay_pfet", roles.delay_pfet)?,
+            bottom_to_emitter: device("bottom_to_emitter", roles.bottom_to_emitter)?,
+            bottom_to_ground: device("bottom_to_ground", roles.bottom_to_ground)?,
+            top_charge: device("top_charge", roles.top_charge)?,
+            top_to_gate: device("top_to_gate", roles.top_to_gate)?,
+            gate_to_ground: device("gate_to_ground", roles.gate_to_ground)?,
+            shifter_pfet: device("shifter_pfet", roles.shifter_pfet)?,
+            shifter_nfet: device("shifter_nfet", roles.shifter_nfet)?,
+        },
+        ring_gap_nm: nm("ring_gap_um", choice.ring_gap_um)?,
+        ring_width_nm: nm("ring_width_um", choice.ring_width_um)?,
+    };
+    let table = tables.mos(NFET, "tt", 27.0)?;
+    let narrowest_nm = (table.widths_um()[0] * 1000.0).round() as i64;
+    let limit = choice.ron_max_ohm / choice.ron_margin;
+    let least_vgs = |point: &BootPoint| -point.vgs;
+
+    for _ in 0..8 {
+        let before = (boot.boost_cap, boot.switch_finger_width_nm, boot.switch_fingers);
+
+        // BOOST CAPACITOR
+        let mut found = false;
+        for cap in boost_arrays(unit_nm) {
+            boot.boost_cap = cap;
+            let (point, _) = worst_boot(tables, &boot, description, currents, least_vgs)?;
+            if point.vgs >= choice.boost_min_fraction * supply {
+                found = true;
+                break;
+            }
+        }
+        if !found {
+            bail!("no boost capacitor of up to 64 plates of {} um keeps VGS above {} of {supply} V", choice.boost_unit_um, choice.boost_min_fraction);
+        }
+
+        // SWITCH
+        let mut total_nm = narrowest_nm;
+        loop {
+            let fingers = ((total_nm + widest_nm - 1) / widest_nm).max(1);
+            boot.switch_fingers = fingers as u32;
+            boot.switch_finger_width_nm = (total_nm / fingers / GRID_NM) * GRID_NM;
+            if boot.switch_finger_width_nm >= narrowest_nm {
+                let (point, _) = worst_boot(tables, &boot, description, currents, |point| point.ron)?;
+                if point.ron <= limit {
+                    break;
+                }
+            }
+            total_nm += WIDTH_STEP_NM;
+            if total_nm > 16 * widest_nm {
+                bail!("no switch of up to 16 fingers of {} um meets Ron of {limit:.0} ohm at {supply} V", choice.switch_finger_max_um);
+            }
+        }
+        if before == (boot.boost_cap, boot.switch_finger_width_nm, boot.switch_fingers) {
+            let (worst, worst_at) = worst_boot(tables, &boot, description, currents, |point| point.ron)?;
+            let (least, least_at) = worst_boot(tables, &boot, description, currents, least_vgs)?;
+            return Ok(BootSizing { boot, worst, worst_at, least_vgs: least, least_vgs_at: least_at });
+        }
+    }
+    bail!("the boost capacitor and the switch width did not settle in 8 rounds")
+}
+
 /// The checks that need no table, run before the tables are read.
 pub fn check(description: &Description) -> Result<(), DescriptionError> {
     let array = pnp_array(description)?;
@@ -201,6 +333,7 @@ pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report
     let array = pnp_array(description)?;
     let (hold_cap, emitter_cap) = capacitors(description, array.density_ratio)?;
     let mirror = size_mirror(description, &array, tables)?;
+    let boot = size_boot(description, &array, &mirror.bias, tables)?;
     let core = &description.core;
     let sized = Sized {
         block: description.block.clone(),
@@ -213,6 +346,7 @@ pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report
         },
         hold_cap,
         emitter_cap,
+        boot: boot.boot.clone(),
     };
     sized.validate()?;
     let mut report = report(description, sized.pnp_array.density_ratio);
@@ -220,7 +354,50 @@ pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report
     let choice = &description.capacitors;
     report.lines.push(capacitor_report("hold", &sized.hold_cap, choice.hold_pf));
     report.lines.push(capacitor_report("emitter", &sized.emitter_cap, choice.emitter_pf));
+    report.lines.extend(boot_report(description, &boot));
     Ok((sized, report))
+}
+
+fn boot_report(description: &Description, sizing: &BootSizing) -> Vec<String> {
+    let boot = &sizing.boot;
+    let supply = description.requirements.supply_min_v;
+    let cap = boot.boost_cap;
+    vec![
+        format!(
+            "boot switch {} fingers of W = {:.3} um, L = {:.3} um ({:.3} um in all)",
+            boot.switch_fingers,
+            boot.switch_finger_width_nm as f64 / 1000.0,
+            boot.switch_length_nm as f64 / 1000.0,
+            boot.switch_width_nm() as f64 / 1000.0
+        ),
+        format!(
+            "boost capacitor {} x {} units of {:.3} um, {:.3} pF at the low MiM corner, {:.3} pF typical",
+            cap.columns,
+            cap.rows,
+            cap.unit_width_nm as f64 / 1000.0,
+            1e12 * boost_capacitance(boot, &MIM_LOW),
+            1e12 * boost_capacitance(boot, &MIM_TYPICAL)
+        ),
+        format!(
+            "least boosted VGS at {supply} V = {:.3} V ({:.1} % of VDD) at {}, {} C, input {:.3} V, gate {:.1} fF",
+            sizing.least_vgs.vgs,
+            100.0 * sizing.least_vgs.vgs / supply,
+            sizing.least_vgs_at.0,
+            sizing.least_vgs_at.1,
+            sizing.least_vgs.vin,
+            1e15 * sizing.least_vgs.gate
+        ),
+        format!(
+            "largest Ron at {supply} V = {:.1} ohm at {}, {} C, input {:.3} V, VGS {:.3} V (limit {} ohm, sized to {:.1})",
+            sizing.worst.ron,
+            sizing.worst_at.0,
+            sizing.worst_at.1,
+            sizing.worst.vin,
+            sizing.worst.vgs,
+            description.boot.ron_max_ohm,
+            description.boot.ron_max_ohm / description.boot.ron_margin
+        ),
+    ]
 }
 
 fn capacitor_report(role: &str, capacitor: &Capacitor, target_pf: f64) -> String {

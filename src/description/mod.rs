@@ -11,6 +11,7 @@ pub mod core;
 
 pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
 pub use bias::{Bias, BiasChoice};
+pub use boot::{Boot, BootChoice};
 pub use capacitors::{Capacitor, CapacitorChoice};
 pub use core::{Core, CoreChoice};
 
@@ -42,6 +43,7 @@ pub struct Description {
     pub bias: BiasChoice,
     pub core: CoreChoice,
     pub capacitors: CapacitorChoice,
+    pub boot: BootChoice,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -72,6 +74,7 @@ pub struct Sized {
     pub core: Core,
     pub hold_cap: Capacitor,
     pub emitter_cap: Capacitor,
+    pub boot: Boot,
 }
 
 // READING
@@ -172,6 +175,7 @@ impl Description {
         self.bias.validate()?;
         self.core.validate()?;
         self.capacitors.validate()?;
+        self.boot.validate()?;
         Ok(())
     }
 }
@@ -185,6 +189,7 @@ impl Sized {
         self.core.validate()?;
         self.hold_cap.validate()?;
         self.emitter_cap.validate()?;
+        self.boot.validate()?;
 
         // figures derived from the sizes must agree with them
         let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
@@ -194,7 +199,7 @@ impl Sized {
                 self.pnp_array.density_ratio
             ));
         }
-        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell];
+        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell];
         if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
             return fail("every cell of the block needs a name of its own");
         }
@@ -254,6 +259,34 @@ unit_width_um = 11.0
 unit_length_um = 11.0
 hold_cell = "magpie_hold_cap"
 emitter_cell = "magpie_emitter_cap"
+
+# BOOT SWITCH
+[boot]
+cell = "magpie_boot_switch"
+ron_max_ohm = 500.0
+ron_margin = 1.2
+boost_min_fraction = 0.95
+switch_length_um = 0.5
+switch_finger_max_um = 6.0
+boost_unit_um = 11.0
+gate_parasitic_ff = 10.0
+top_parasitic_ff = 30.0
+ring_gap_um = 0.5
+ring_width_um = 0.505
+
+[boot.devices]
+logic_nfet = { width_um = 1.0, length_um = 0.5 }
+logic_pfet = { width_um = 2.0, length_um = 0.5 }
+nand_pfet = { width_um = 1.0, length_um = 0.5 }
+delay_nfet = { width_um = 0.42, length_um = 4.0 }
+delay_pfet = { width_um = 0.42, length_um = 4.0 }
+bottom_to_emitter = { width_um = 2.0, length_um = 0.5 }
+bottom_to_ground = { width_um = 2.0, length_um = 0.5 }
+top_charge = { width_um = 1.0, length_um = 1.0 }
+top_to_gate = { width_um = 1.0, length_um = 0.5 }
+gate_to_ground = { width_um = 2.0, length_um = 0.5 }
+shifter_pfet = { width_um = 0.42, length_um = 0.5 }
+shifter_nfet = { width_um = 0.84, length_um = 0.5 }
 "#;
 
     pub fn boot() -> boot::Boot {
@@ -266,6 +299,8 @@ emitter_cell = "magpie_emitter_cap"
             switch_fingers: 2,
             switch_length_nm: 500,
             boost_cap: boot::BoostCap { unit_width_nm: 10000, unit_length_nm: 10000, columns: 2, rows: 2 },
+            gate_parasitic_ff: 10.0,
+            top_parasitic_ff: 30.0,
             devices: boot::Roles {
                 logic_nfet: device(1000, 500),
                 logic_pfet: device(2000, 500),
@@ -329,6 +364,7 @@ emitter_cell = "magpie_emitter_cap"
             core: core(),
             hold_cap: capacitor("magpie_hold_cap", 4, 3),
             emitter_cap: capacitor("magpie_emitter_cap", 5, 5),
+            boot: boot(),
         }
     }
 

@@ -49,3 +49,31 @@ unit_width_um = 11.0
 unit_length_um = 11.0
 hold_cell = "magpie_hold_cap"
 emitter_cell = "magpie_emitter_cap"
+
+# BOOT SWITCH
+[boot]
+cell = "magpie_boot_switch"
+ron_max_ohm = 500.0
+ron_margin = 1.2
+boost_min_fraction = 0.95
+switch_length_um = 0.5
+switch_finger_max_um = 6.0
+boost_unit_um = 11.0
+gate_parasitic_ff = 10.0
+top_parasitic_ff = 30.0
+ring_gap_um = 0.5
+ring_width_um = 0.505
+
+[boot.devices]
+logic_nfet = { width_um = 1.0, length_um = 0.5 }
+logic_pfet = { width_um = 2.0, length_um = 0.5 }
+nand_pfet = { width_um = 1.0, length_um = 0.5 }
+delay_nfet = { width_um = 0.42, length_um = 4.0 }
+delay_pfet = { width_um = 0.42, length_um = 4.0 }
+bottom_to_emitter = { width_um = 2.0, length_um = 0.5 }
+bottom_to_ground = { width_um = 2.0, length_um = 0.5 }
+top_charge = { width_um = 1.0, length_um = 1.0 }
+top_to_gate = { width_um = 1.0, length_um = 0.5 }
+gate_to_ground = { width_um = 2.0, length_um = 0.5 }
+shifter_pfet = { width_um = 0.42, length_um = 0.5 }
+shifter_nfet = { width_um = 0.84, length_um = 0.5 }
