@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
 use crate::description::boot::{Boot, Device};
-use crate::description::{Bias, Capacitor, Core, PnpArray};
+use crate::description::{Bias, Capacitor, Core, Pair, PnpArray};
 use crate::layout::mim::{BOTTOM, TOP};
 
 pub const MIM_DEVICE: &str = "sky130_fd_pr__cap_mim_m3_1";
@@ -231,6 +231,28 @@ pub fn boot_switch(boot: &Boot) -> Subcircuit {
         name: boot.cell.clone(),
         ports: ["E", "VH", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
         instances,
+    }
+}
+
+/// Two boot switches onto their hold capacitors, with the equal emitter capacitors.
+pub fn switch_pair(pair: &Pair, boot: &Boot, hold: &Capacitor, emitter: &Capacitor) -> Subcircuit {
+    let instance = |name: &str, nets: &[&str], cell: &str| Instance {
+        name: name.into(),
+        nets: nets.iter().map(|net| net.to_string()).collect(),
+        subcircuit: cell.into(),
+        parameters: Vec::new(),
+    };
+    Subcircuit {
+        name: pair.cell.clone(),
+        ports: ["E1", "E2", "VH1", "VH2", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+        instances: vec![
+            instance("boot1", &["E1", "VH1", "CLK", "VDD", "VSS"], &boot.cell),
+            instance("boot2", &["E2", "VH2", "CLK", "VDD", "VSS"], &boot.cell),
+            instance("hold1", &["VH1", "VSS"], &hold.cell),
+            instance("hold2", &["VH2", "VSS"], &hold.cell),
+            instance("emitter1", &["E1", "VSS"], &emitter.cell),
+            instance("emitter2", &["E2", "VSS"], &emitter.cell),
+        ],
     }
 }
 

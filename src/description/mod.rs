@@ -8,12 +8,14 @@ pub mod bias;
 pub mod boot;
 pub mod capacitors;
 pub mod core;
+pub mod pair;
 
 pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
 pub use bias::{Bias, BiasChoice};
 pub use boot::{Boot, BootChoice};
 pub use capacitors::{Capacitor, CapacitorChoice};
 pub use core::{Core, CoreChoice};
+pub use pair::{Pair, PairChoice};
 
 pub const KIT: &str = "sky130";
 pub const GRID_NM: i64 = 5;
@@ -44,6 +46,7 @@ pub struct Description {
     pub core: CoreChoice,
     pub capacitors: CapacitorChoice,
     pub boot: BootChoice,
+    pub pair: PairChoice,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -75,6 +78,7 @@ pub struct Sized {
     pub hold_cap: Capacitor,
     pub emitter_cap: Capacitor,
     pub boot: Boot,
+    pub pair: Pair,
 }
 
 // READING
@@ -176,6 +180,7 @@ impl Description {
         self.core.validate()?;
         self.capacitors.validate()?;
         self.boot.validate()?;
+        self.pair.validate()?;
         Ok(())
     }
 }
@@ -190,6 +195,7 @@ impl Sized {
         self.hold_cap.validate()?;
         self.emitter_cap.validate()?;
         self.boot.validate()?;
+        self.pair.validate()?;
 
         // figures derived from the sizes must agree with them
         let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
@@ -199,7 +205,7 @@ impl Sized {
                 self.pnp_array.density_ratio
             ));
         }
-        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell];
+        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell, &self.pair.cell];
         if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
             return fail("every cell of the block needs a name of its own");
         }
@@ -287,6 +293,12 @@ top_to_gate = { width_um = 1.0, length_um = 0.5 }
 gate_to_ground = { width_um = 2.0, length_um = 0.5 }
 shifter_pfet = { width_um = 0.42, length_um = 0.5 }
 shifter_nfet = { width_um = 0.84, length_um = 0.5 }
+
+# SWITCH PAIR
+[pair]
+cell = "magpie_switch_pair"
+spacing_um = 2.0
+route_width_um = 1.0
 "#;
 
     pub fn boot() -> boot::Boot {
@@ -365,6 +377,7 @@ shifter_nfet = { width_um = 0.84, length_um = 0.5 }
             hold_cap: capacitor("magpie_hold_cap", 4, 3),
             emitter_cap: capacitor("magpie_emitter_cap", 5, 5),
             boot: boot(),
+            pair: Pair { cell: "magpie_switch_pair".into(), spacing_nm: 2000, route_width_nm: 1000 },
         }
     }
 

@@ -78,3 +78,9 @@ top_to_gate = { width_um = 1.0, length_um = 0.5 }
 gate_to_ground = { width_um = 2.0, length_um = 0.5 }
 shifter_pfet = { width_um = 0.42, length_um = 0.5 }
 shifter_nfet = { width_um = 0.84, length_um = 0.5 }
+
+# SWITCH PAIR
+[pair]
+cell = "magpie_switch_pair"
+spacing_um = 2.0
+route_width_um = 1.0
