@@ -6,11 +6,16 @@ use serde::{Deserialize, Serialize};
 pub mod array;
 pub mod bias;
 pub mod boot;
+pub mod capacitors;
 pub mod core;
+pub mod pair;
 
 pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
 pub use bias::{Bias, BiasChoice};
+pub use boot::{Boot, BootChoice};
+pub use capacitors::{Capacitor, CapacitorChoice};
 pub use core::{Core, CoreChoice};
+pub use pair::{Pair, PairChoice};
 
 pub const KIT: &str = "sky130";
 pub const GRID_NM: i64 = 5;
@@ -39,6 +44,9 @@ pub struct Description {
     pub pnp: PnpChoice,
     pub bias: BiasChoice,
     pub core: CoreChoice,
+    pub capacitors: CapacitorChoice,
+    pub boot: BootChoice,
+    pub pair: PairChoice,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -67,6 +75,10 @@ pub struct Sized {
     pub pnp_array: PnpArray,
     pub bias: Bias,
     pub core: Core,
+    pub hold_cap: Capacitor,
+    pub emitter_cap: Capacitor,
+    pub boot: Boot,
+    pub pair: Pair,
 }
 
 // READING
@@ -166,6 +178,9 @@ impl Description {
         self.pnp.validate()?;
         self.bias.validate()?;
         self.core.validate()?;
+        self.capacitors.validate()?;
+        self.boot.validate()?;
+        self.pair.validate()?;
         Ok(())
     }
 }
@@ -177,6 +192,10 @@ impl Sized {
         self.pnp_array.validate()?;
         self.bias.validate()?;
         self.core.validate()?;
+        self.hold_cap.validate()?;
+        self.emitter_cap.validate()?;
+        self.boot.validate()?;
+        self.pair.validate()?;
 
         // figures derived from the sizes must agree with them
         let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
@@ -186,7 +205,7 @@ impl Sized {
                 self.pnp_array.density_ratio
             ));
         }
-        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell];
+        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell, &self.pair.cell];
         if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
             return fail("every cell of the block needs a name of its own");
         }
@@ -238,6 +257,48 @@ route_width_um = 0.5
 cell = "magpie_dveb_core"
 spacing_um = 2.0
 route_width_um = 1.0
+
+[capacitors]
+hold_pf = 2.5
+emitter_pf = 5.0
+unit_width_um = 11.0
+unit_length_um = 11.0
+hold_cell = "magpie_hold_cap"
+emitter_cell = "magpie_emitter_cap"
+
+# BOOT SWITCH
+[boot]
+cell = "magpie_boot_switch"
+ron_max_ohm = 500.0
+ron_margin = 1.2
+boost_min_fraction = 0.95
+switch_length_um = 0.5
+switch_finger_max_um = 6.0
+boost_unit_um = 11.0
+gate_parasitic_ff = 10.0
+top_parasitic_ff = 30.0
+ring_gap_um = 0.5
+ring_width_um = 0.505
+
+[boot.devices]
+logic_nfet = { width_um = 1.0, length_um = 0.5 }
+logic_pfet = { width_um = 2.0, length_um = 0.5 }
+nand_pfet = { width_um = 1.0, length_um = 0.5 }
+delay_nfet = { width_um = 0.42, length_um = 4.0 }
+delay_pfet = { width_um = 0.42, length_um = 4.0 }
+bottom_to_emitter = { width_um = 2.0, length_um = 0.5 }
+bottom_to_ground = { width_um = 2.0, length_um = 0.5 }
+top_charge = { width_um = 1.0, length_um = 1.0 }
+top_to_gate = { width_um = 1.0, length_um = 0.5 }
+gate_to_ground = { width_um = 2.0, length_um = 0.5 }
+shifter_pfet = { width_um = 0.42, length_um = 0.5 }
+shifter_nfet = { width_um = 0.84, length_um = 0.5 }
+
+# SWITCH PAIR
+[pair]
+cell = "magpie_switch_pair"
+spacing_um = 2.0
+route_width_um = 1.0
 "#;
 
     pub fn boot() -> boot::Boot {
@@ -250,6 +311,8 @@ route_width_um = 1.0
             switch_fingers: 2,
             switch_length_nm: 500,
             boost_cap: boot::BoostCap { unit_width_nm: 10000, unit_length_nm: 10000, columns: 2, rows: 2 },
+            gate_parasitic_ff: 10.0,
+            top_parasitic_ff: 30.0,
             devices: boot::Roles {
                 logic_nfet: device(1000, 500),
                 logic_pfet: device(2000, 500),
@@ -299,6 +362,10 @@ route_width_um = 1.0
         Core { cell: "magpie_dveb_core".into(), spacing_nm: 2000, route_width_nm: 1000 }
     }
 
+    pub fn capacitor(cell: &str, columns: u32, rows: u32) -> Capacitor {
+        Capacitor { cell: cell.into(), unit_width_nm: 11000, unit_length_nm: 11000, columns, rows }
+    }
+
     pub const MIRROR: &str = "DAAAAAAAABRRBAAAAAAAAD";
 
     pub fn sized() -> Sized {
@@ -307,6 +374,10 @@ route_width_um = 1.0
             pnp_array: array(["222", "212", "222"]),
             bias: bias(MIRROR),
             core: core(),
+            hold_cap: capacitor("magpie_hold_cap", 4, 3),
+            emitter_cap: capacitor("magpie_emitter_cap", 5, 5),
+            boot: boot(),
+            pair: Pair { cell: "magpie_switch_pair".into(), spacing_nm: 2000, route_width_nm: 1000 },
         }
     }
 
@@ -469,5 +540,36 @@ mod tests {
         let mut sized = tests_support::sized();
         sized.core.cell = "magpie_bias".into();
         assert!(sized.validate().unwrap_err().0.contains("name of its own"));
+        let mut sized = tests_support::sized();
+        sized.emitter_cap.cell = "magpie_hold_cap".into();
+        assert!(sized.validate().unwrap_err().0.contains("name of its own"));
+        let text = GOOD.replace("emitter_cell = \"magpie_emitter_cap\"", "emitter_cell = \"magpie_hold_cap\"");
+        assert!(error_of(&text).contains("names of their own"));
+    }
+
+    #[test]
+    fn capacitor_unit_at_capm_1() {
+        check(&GOOD.replace("unit_width_um = 11.0", "unit_width_um = 1.0")).unwrap();
+        assert!(error_of(&GOOD.replace("unit_width_um = 11.0", "unit_width_um = 0.995")).contains("capm.1"));
+        assert!(error_of(&GOOD.replace("unit_length_um = 11.0", "unit_length_um = 0.995")).contains("unit_length_um"));
+        assert!(error_of(&GOOD.replace("unit_length_um = 11.0", "unit_length_um = 11.002")).contains("grid"));
+        assert!(error_of(&GOOD.replace("hold_pf = 2.5", "hold_pf = 0.0")).contains("hold_pf"));
+        assert!(error_of(&GOOD.replace("emitter_pf = 5.0", "emitter_pf = -5.0")).contains("emitter_pf"));
+        assert!(error_of(&GOOD.replace("hold_pf = 2.5\n", "")).contains("hold_pf"));
+    }
+
+    #[test]
+    fn sized_capacitor_checks() {
+        let at = |change: &dyn Fn(&mut Capacitor)| {
+            let mut sized = tests_support::sized();
+            change(&mut sized.hold_cap);
+            sized.validate()
+        };
+        at(&|c| c.unit_width_nm = 1000).unwrap();
+        assert!(at(&|c| c.unit_width_nm = 995).unwrap_err().0.contains("unit_width_nm"));
+        assert!(at(&|c| c.unit_length_nm = 995).unwrap_err().0.contains("unit_length_nm"));
+        assert!(at(&|c| c.unit_length_nm = 11002).unwrap_err().0.contains("grid"));
+        assert!(at(&|c| c.columns = 0).unwrap_err().0.contains("columns"));
+        assert!(at(&|c| c.rows = 0).unwrap_err().0.contains("rows"));
     }
 }

@@ -3,6 +3,7 @@ pub mod bias;
 pub mod boot;
 pub mod core;
 pub mod geometry;
+pub mod mim;
 pub mod mos;
 pub mod pnp;
 pub mod rules;
