@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 
 use super::geometry::{contact_array, snap_down, Cell, Layer, Library, Rect};
+use super::mim::{least_distance, MimArray};
 use super::mos::{polarity, Finger, GuardRing, Group, Mos, Polarity, SIDE_GAP};
 use super::rules::*;
 use crate::description::boot::Boot;
@@ -252,13 +253,18 @@ fn assign_tracks(spans: &BTreeMap<String, (i64, i64)>, first: &[&str]) -> BTreeM
     tracks
 }
 
-/// Tracks above the row at `bottom`. Returns each net's track.
-fn route(cell: &mut Cell, drops: &[Drop], bottom: i64) -> BTreeMap<String, Rect> {
+/// Tracks above the row at `bottom`, each net's track reaching at least as far right as `reach` asks.
+/// Returns each net's track.
+fn route(cell: &mut Cell, drops: &[Drop], bottom: i64, reach: &[(&str, i64)]) -> BTreeMap<String, Rect> {
     let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     for drop in drops {
         let landing = drop.landing(0);
         let span = spans.entry(drop.net.clone()).or_insert((landing.x0, landing.x1));
         *span = (span.0.min(landing.x0), span.1.max(landing.x1));
+    }
+    for (net, x) in reach {
+        let span = spans.get_mut(*net).unwrap_or_else(|| panic!("no terminal on {net}"));
+        span.1 = span.1.max(*x);
     }
     let tracks = assign_tracks(&spans, &["CB"]);
     let height = |track: usize| bottom + track as i64 * TRACK_PITCH;
@@ -281,15 +287,95 @@ fn route(cell: &mut Cell, drops: &[Drop], bottom: i64) -> BTreeMap<String, Rect>
     wires
 }
 
+// CAPACITOR
+/// Side of a met3 landing that holds a via2 and a via3 and meets the met3 area rule.
+fn stack_side() -> i64 {
+    let mut side = (VIA3_SIZE + 2 * MET3_ENCLOSE_VIA3).max(VIA2_SIZE + 2 * MET3_ENCLOSE_VIA2.max(MET2_ENCLOSE_VIA2));
+    while side * side < MET3_MIN_AREA {
+        side += GRID;
+    }
+    side
+}
+
+fn vias(landing: Rect, size: i64, space: i64, enclosure: i64) -> Vec<Rect> {
+    let vias = contact_array(landing, size, space, enclosure);
+    assert!(!vias.is_empty(), "no via fits {landing:?}");
+    vias
+}
+
+/// Where the capacitor and its two connections go, right of the substrate ring.
+/// CB leaves the lowest track and runs down on met2 to the bottom plate's tab. CT leaves its track
+/// through a via2 and via3 stack and reaches the top-plate band on met4, clear of every plate.
+struct Boost {
+    bottom_x: i64, // left edge of the CB wire down to the tab
+    stack: Rect,   // the met3 and met4 landings of the CT stack, left of the capacitor
+    origin: (i64, i64),
+    array: MimArray,
+}
+
+impl Boost {
+    fn new(boot: &Boot, ring: &GuardRing, bottom: i64) -> Boost {
+        let cap = boot.boost_cap;
+        let array = MimArray::new(cap.unit_width_nm, cap.unit_length_nm, cap.columns as i64, cap.rows as i64);
+        let bottom_x = ring.outside.x1 + MET2_SPACE;
+        let stack_x = bottom_x + TRACK + MET2_SPACE;
+        let stack = Rect::new(stack_x, 0, stack_x + stack_side(), stack_side());
+        // The stack's met3 keeps capm.2b and capm.11 from the plates, as a second capacitor would.
+        let origin = (stack.x1 + least_distance(), bottom);
+        Boost { bottom_x, stack, origin, array }
+    }
+
+    /// How far right CB and CT must run on their tracks.
+    fn reach(&self) -> [(&'static str, i64); 2] {
+        let (centre, _) = self.stack.centre();
+        [("CB", self.bottom_x + TRACK), ("CT", centre + VIA2_LANDING / 2)]
+    }
+
+    fn draw(&self, cell: &mut Cell, name: &str, wires: &BTreeMap<String, Rect>) -> Cell {
+        let capacitor = self.array.draw(name);
+        let (x, y) = self.origin;
+        cell.place(name, x, y);
+        let tab = capacitor.bottom.shift(x, y);
+        let band = capacitor.top.shift(x, y);
+
+        // BOTTOM PLATE
+        let cb = wires["CB"];
+        let run = Rect::new(self.bottom_x, tab.y0, self.bottom_x + TRACK, cb.y1);
+        let under = Rect::new(self.bottom_x, tab.y0, tab.x0 + tab.height(), tab.y1);
+        cell.add_all(Layer::Met2, [run, under]);
+        let landing = under.intersection(&tab).expect("the wire reaches under the tab");
+        cell.add_all(Layer::Via2, vias(landing, VIA2_SIZE, VIA2_SPACE, MET2_ENCLOSE_VIA2.max(MET3_ENCLOSE_VIA2)));
+
+        // TOP PLATE
+        let ct = wires["CT"];
+        let (centre, _) = self.stack.centre();
+        let middle = snap_down((ct.y0 + ct.y1) / 2);
+        let half = self.stack.width() / 2;
+        let stack = Rect::new(self.stack.x0, middle - half, self.stack.x1, middle - half + self.stack.height());
+        let pad = Rect::new(centre - VIA2_LANDING / 2, middle - VIA2_LANDING / 2, centre + VIA2_LANDING / 2, middle + VIA2_LANDING / 2);
+        cell.add(Layer::Met2, pad);
+        cell.add_all(Layer::Via2, vias(pad, VIA2_SIZE, VIA2_SPACE, MET2_ENCLOSE_VIA2));
+        cell.add(Layer::Met3, stack);
+        cell.add_all(Layer::Via3, vias(stack, VIA3_SIZE, VIA3_SPACE, MET3_ENCLOSE_VIA3.max(MET4_ENCLOSE_VIA3)));
+        let riser = Rect::new(stack.x0, stack.y0.min(band.y0), stack.x1, stack.y1.max(band.y1));
+        cell.add_all(Layer::Met4, [riser, Rect::new(stack.x0, band.y0, band.x0 + self.stack.width(), band.y1)]);
+        capacitor.cell
+    }
+}
+
 // CELL
-/// The bootstrapped switch of `netlist::boot_switch`, one finger for each transistor of the netlist.
+/// The bootstrapped switch of `netlist::boot_switch`, one finger for each transistor of the netlist,
+/// with its boost capacitor on the right.
 pub fn draw(boot: &Boot) -> Library {
     let netlist = netlist::boot_switch(boot);
     let all = transistors(&netlist.instances);
     let mut cell = Cell::new(&boot.cell);
 
     let (ring, drops) = draw_row(&mut cell, boot, &segments(&all));
-    let wires = route(&mut cell, &drops, ring.outside.y1 + MET1_SPACE);
+    let bottom = cell.outline(Layer::Hvi).expect("thick oxide over the row").y0;
+    let boost = Boost::new(boot, &ring, bottom);
+    let wires = route(&mut cell, &drops, ring.outside.y1 + MET1_SPACE, &boost.reach());
+    let capacitor = boost.draw(&mut cell, &format!("{}_boost_cap", boot.cell), &wires);
 
     // LABELS
     for net in PORTS.iter().chain(PROBES.iter()) {
@@ -302,9 +388,9 @@ pub fn draw(boot: &Boot) -> Library {
         }
     }
 
-    let mut library = Library { cells: vec![cell] };
+    let mut library = Library { cells: vec![capacitor, cell] };
     let bounds = library.bounding_box(library.top());
-    library.cells[0].translate(-bounds.x0, -bounds.y0);
+    library.cells[1].translate(-bounds.x0, -bounds.y0);
     library
 }
 
@@ -411,6 +497,86 @@ mod tests {
             let covered: i64 = psdm.iter().filter_map(|implant| implant.intersection(side)).map(|part| part.width() * part.height()).sum();
             assert_eq!(covered, side.width() * side.height());
         }
+    }
+
+    fn flat(library: &Library, layer: Layer) -> Vec<Rect> {
+        library.flatten(library.top()).into_iter().filter(|(l, _)| *l == layer).map(|(_, rect)| rect).collect()
+    }
+
+    fn apart(a: &Rect, b: &Rect) -> i64 {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+        dx.max(dy)
+    }
+
+    #[test]
+    fn capacitor_has_every_plate_and_keeps_its_met3_apart() {
+        let boot = boot();
+        let library = draw(&boot);
+        assert_eq!(library.cells[0].name, "magpie_boot_switch_boost_cap");
+        let plates = flat(&library, Layer::Capm);
+        assert_eq!(plates.len() as u32, boot.boost_cap.columns * boot.boost_cap.rows);
+
+        // the CT stack is the only met3 of the top cell
+        let stack = shapes(library.top(), Layer::Met3);
+        assert_eq!(stack.len(), 1);
+        assert!(plates.iter().all(|plate| apart(plate, &stack[0]) >= CAPM_SPACE_MET3));
+        let bottom_plate = shapes(&library.cells[0], Layer::Met3)[0];
+        let placed = &library.top().instances[0];
+        assert!(apart(&bottom_plate.shift(placed.x, placed.y), &stack[0]) >= CAPM_BOTTOM_PLATE_SPACE.max(MET3_WIDE_SPACE));
+    }
+
+    #[test]
+    fn both_plates_are_reached() {
+        let library = draw(&boot());
+        let capacitor = &library.cells[0];
+        let placed = &library.top().instances[0];
+        let tab = capacitor.label_rect("BOT").unwrap().shift(placed.x, placed.y);
+        let band = capacitor.label_rect("TOP").unwrap().shift(placed.x, placed.y);
+        let via2 = shapes(library.top(), Layer::Via2);
+        let inner = tab.grow(-MET3_ENCLOSE_VIA2);
+        assert!(via2.iter().filter(|via| inner.intersection(via) == Some(**via)).count() >= 1);
+        let met4 = shapes(library.top(), Layer::Met4);
+        assert!(met4.iter().any(|metal| metal.intersection(&band).is_some()));
+        let via3 = shapes(library.top(), Layer::Via3);
+        assert_eq!(via3.len(), 1);
+        assert!(met4.iter().any(|metal| metal.intersection(&via3[0]) == Some(via3[0])));
+    }
+
+    #[test]
+    fn upper_metals_stay_off_the_devices() {
+        let library = draw(&boot());
+        let ring = library.top().outline(Layer::Tap).unwrap();
+        for layer in [Layer::Met3, Layer::Via3, Layer::Met4, Layer::Capm] {
+            assert!(flat(&library, layer).iter().all(|rect| rect.x0 >= ring.x1), "{layer:?}");
+        }
+    }
+
+    #[test]
+    fn other_sizes_draw_as_well() {
+        for (fingers, width, columns, rows) in [(1, 420, 1, 1), (6, 6000, 3, 2), (4, 4675, 2, 5)] {
+            let mut boot = boot();
+            boot.switch_fingers = fingers;
+            boot.switch_finger_width_nm = width;
+            boot.boost_cap.columns = columns;
+            boot.boost_cap.rows = rows;
+            let library = draw(&boot);
+            let top = library.top();
+            assert!(top.shapes.iter().all(|(_, rect)| rect.on_grid()));
+            assert_eq!(flat(&library, Layer::Capm).len() as u32, columns * rows);
+            let gates = shapes(top, Layer::Poly).len();
+            assert_eq!(gates, 47 + fingers as usize);
+            let bounds = library.bounding_box(top);
+            assert_eq!((bounds.x0, bounds.y0), (0, 0));
+        }
+    }
+
+    #[test]
+    #[should_panic(expected = "ring gap 240 nm is below 245 nm")]
+    fn ring_gap_just_under_the_tap_rule_is_refused() {
+        let mut boot = boot();
+        boot.ring_gap_nm = 240;
+        draw(&boot);
     }
 
     #[test]

@@ -96,6 +96,8 @@ pub const MET3_WIDE_SPACE: i64 = 400; // m3.3cd, met3 over 3 um wide
 pub const VIA3_SIZE: i64 = 200; // via3.1_a, via3.1_b
 pub const VIA3_SPACE: i64 = 200; // via3.2
 pub const MET4_ENCLOSE_VIA3: i64 = 65; // m4.3, applied on every side
+pub const MET3_ENCLOSE_VIA3: i64 = 90; // via3.5, applied on every side
+pub const MET3_MIN_AREA: i64 = 240_000; // m3.6, in nm2
 
 // METAL 4
 pub const MET4_WIDTH: i64 = 300; // m4.1
@@ -137,7 +139,7 @@ mod tests {
             HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH, NDIFF_SPACE_NWELL, HV_NDIFF_SPACE_PTAP,
             MET3_WIDE_SPACE, VIA3_SIZE, VIA3_SPACE, MET4_ENCLOSE_VIA3, MET4_WIDTH, MET4_SPACE,
             CAPM_WIDTH, CAPM_SPACE, CAPM_BOTTOM_PLATE_SPACE, MET3_ENCLOSE_CAPM, CAPM_ENCLOSE_VIA3, CAPM_SPACE_VIA3,
-            CAPM_SPACE_MET3,
+            CAPM_SPACE_MET3, MET3_ENCLOSE_VIA3, MET3_MIN_AREA,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }
