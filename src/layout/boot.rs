@@ -140,9 +140,9 @@ fn tie_drop(cell: &mut Cell, ring: &GuardRing, net: &str) -> Drop {
 /// What the last segment leaves for the next one to keep its distance from.
 #[derive(Debug, Clone, Copy)]
 enum Edge {
-    Hole(i64),                          // inner edge of the substrate ring
+    Hole(i64), // inner edge of the substrate ring
     Substrate { diffusion: i64, extent: i64 },
-    Well(i64),                          // the n-well's edge
+    Well(i64), // the n-well's edge
 }
 
 /// Draws the fingers at the origin first, then moves them so the group starts where its neighbours allow.
@@ -216,14 +216,13 @@ fn draw_row(cell: &mut Cell, boot: &Boot, segments: &[Segment]) -> (GuardRing, V
         Edge::Substrate { extent, .. } => extent + gap,
         Edge::Well(x) => x + HV_NWELL_SPACE_PTAP,
     };
-    let mut hole = Rect::new(0, 0, right, 1);
     let mut bounds = substrate.map(|extent| extent.grow(gap));
     for well in &wells {
         let kept = well.grow(HV_NWELL_SPACE_PTAP);
         bounds = Some(bounds.map_or(kept, |sum| sum.union(&kept)));
     }
     let bounds = bounds.expect("the row holds devices");
-    hole = Rect::new(hole.x0, bounds.y0, hole.x1, bounds.y1);
+    let hole = Rect::new(0, bounds.y0, right, bounds.y1);
     let ring = GuardRing::draw(cell, hole, width, Polarity::N);
     drops.push(tie_drop(cell, &ring, "VSS"));
     cell.add(Layer::Hvi, ring.outside.grow(HVI_ENCLOSE_DIFF));
@@ -266,6 +265,7 @@ fn route(cell: &mut Cell, drops: &[Drop], bottom: i64, reach: &[(&str, i64)]) ->
         let span = spans.get_mut(*net).unwrap_or_else(|| panic!("no terminal on {net}"));
         span.1 = span.1.max(*x);
     }
+    // CB takes the lowest track, so its wire down to the capacitor crosses no other track
     let tracks = assign_tracks(&spans, &["CB"]);
     let height = |track: usize| bottom + track as i64 * TRACK_PITCH;
 
@@ -308,7 +308,7 @@ fn vias(landing: Rect, size: i64, space: i64, enclosure: i64) -> Vec<Rect> {
 /// through a via2 and via3 stack and reaches the top-plate band on met4, clear of every plate.
 struct Boost {
     bottom_x: i64, // left edge of the CB wire down to the tab
-    stack: Rect,   // the met3 and met4 landings of the CT stack, left of the capacitor
+    stack_x: i64,  // left edge of the CT stack's met3 and met4 landings
     origin: (i64, i64),
     array: MimArray,
 }
@@ -319,16 +319,18 @@ impl Boost {
         let array = MimArray::new(cap.unit_width_nm, cap.unit_length_nm, cap.columns as i64, cap.rows as i64);
         let bottom_x = ring.outside.x1 + MET2_SPACE;
         let stack_x = bottom_x + TRACK + MET2_SPACE;
-        let stack = Rect::new(stack_x, 0, stack_x + stack_side(), stack_side());
         // The stack's met3 keeps capm.2b and capm.11 from the plates, as a second capacitor would.
-        let origin = (stack.x1 + least_distance(), bottom);
-        Boost { bottom_x, stack, origin, array }
+        let origin = (stack_x + stack_side() + least_distance(), bottom);
+        Boost { bottom_x, stack_x, origin, array }
+    }
+
+    fn stack_centre(&self) -> i64 {
+        self.stack_x + snap_down(stack_side() / 2)
     }
 
     /// How far right CB and CT must run on their tracks.
     fn reach(&self) -> [(&'static str, i64); 2] {
-        let (centre, _) = self.stack.centre();
-        [("CB", self.bottom_x + TRACK), ("CT", centre + VIA2_LANDING / 2)]
+        [("CB", self.bottom_x + TRACK), ("CT", self.stack_centre() + VIA2_LANDING / 2)]
     }
 
     fn draw(&self, cell: &mut Cell, name: &str, wires: &BTreeMap<String, Rect>) -> Cell {
@@ -348,17 +350,17 @@ impl Boost {
 
         // TOP PLATE
         let ct = wires["CT"];
-        let (centre, _) = self.stack.centre();
+        let centre = self.stack_centre();
         let middle = snap_down((ct.y0 + ct.y1) / 2);
-        let half = self.stack.width() / 2;
-        let stack = Rect::new(self.stack.x0, middle - half, self.stack.x1, middle - half + self.stack.height());
+        let low = middle - snap_down(stack_side() / 2);
+        let stack = Rect::new(self.stack_x, low, self.stack_x + stack_side(), low + stack_side());
         let pad = Rect::new(centre - VIA2_LANDING / 2, middle - VIA2_LANDING / 2, centre + VIA2_LANDING / 2, middle + VIA2_LANDING / 2);
         cell.add(Layer::Met2, pad);
         cell.add_all(Layer::Via2, vias(pad, VIA2_SIZE, VIA2_SPACE, MET2_ENCLOSE_VIA2));
         cell.add(Layer::Met3, stack);
         cell.add_all(Layer::Via3, vias(stack, VIA3_SIZE, VIA3_SPACE, MET3_ENCLOSE_VIA3.max(MET4_ENCLOSE_VIA3)));
         let riser = Rect::new(stack.x0, stack.y0.min(band.y0), stack.x1, stack.y1.max(band.y1));
-        cell.add_all(Layer::Met4, [riser, Rect::new(stack.x0, band.y0, band.x0 + self.stack.width(), band.y1)]);
+        cell.add_all(Layer::Met4, [riser, Rect::new(stack.x0, band.y0, band.x0 + stack_side(), band.y1)]);
         capacitor.cell
     }
 }
@@ -379,7 +381,7 @@ pub fn draw(boot: &Boot) -> Library {
 
     // LABELS
     for net in PORTS.iter().chain(PROBES.iter()) {
-        let Some(wire) = wires.get(*net) else { continue };
+        let wire = wires.get(*net).unwrap_or_else(|| panic!("no track for {net}"));
         let end = Rect::new(wire.x0, wire.y0, wire.x0 + TRACK, wire.y1);
         if PORTS.contains(net) {
             cell.label(net, Layer::Met2, end);
@@ -398,6 +400,7 @@ pub fn draw(boot: &Boot) -> Library {
 mod tests {
     use super::*;
     use crate::description::tests_support::boot;
+    use crate::layout::mos::NARROWEST;
 
     fn shapes(cell: &Cell, layer: Layer) -> Vec<Rect> {
         cell.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, rect)| *rect).collect()
@@ -407,6 +410,36 @@ mod tests {
     fn finger_gap_takes_two_landings() {
         assert_eq!(FINGER_GAP, 320);
         assert!(FINGER_GAP >= SIDE_GAP);
+    }
+
+    #[test]
+    fn landings_of_the_shortest_fingers_keep_met1_apart() {
+        let nets: [String; 4] = ["D", "G", "S", "B"].map(String::from);
+        for width in [NARROWEST, 5000] {
+            let mos = Mos::new(crate::description::boot::NFET, width, HV_GATE_LENGTH);
+            let mut cell = Cell::new("pair");
+            let group = Group::side_by_side(&mut cell, &[mos, mos], 0, 0, FINGER_GAP);
+            let landings: Vec<Rect> = group.fingers.iter().flat_map(|finger| finger_drops(finger, &nets)).map(|drop| drop.landing(0)).collect();
+            for (index, a) in landings.iter().enumerate() {
+                for b in &landings[index + 1..] {
+                    assert!((b.x0 - a.x1).max(a.x0 - b.x1) >= MET1_SPACE, "{a:?} {b:?}");
+                }
+            }
+            // one grid step closer and the facing landings break the met1 space
+            let mut closer = Cell::new("closer");
+            let tight = Group::side_by_side(&mut closer, &[mos, mos], 0, 0, FINGER_GAP - GRID);
+            let source = finger_drops(&tight.fingers[0], &nets)[2].landing(0);
+            let drain = finger_drops(&tight.fingers[1], &nets)[0].landing(0);
+            assert_eq!(drain.x0 - source.x1, MET1_SPACE - GRID);
+
+            // every drop passes its own gate strap at the met1 space or more
+            for finger in &group.fingers {
+                for drop in finger_drops(finger, &nets).iter().filter(|drop| drop.net != "G") {
+                    let wire = Rect::new(drop.x, drop.from, drop.x + MET1_WIDTH, drop.from + 1);
+                    assert!((finger.gate.met1.x0 - wire.x1).max(wire.x0 - finger.gate.met1.x1) >= MET1_SPACE);
+                }
+            }
+        }
     }
 
     #[test]
