@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::description::Sized;
 use crate::gmid::Tables;
-use crate::predict::{dc_dveb, finger_point, pnp_sigma, sigma_parts, CoreCurrents};
+use crate::predict::{boot_ron, dc_dveb, finger_point, pnp_sigma, sigma_parts, CoreCurrents};
 
 /// Corners and temperatures at which the DC core's ΔVEB is compared.
 pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
@@ -16,6 +16,10 @@ pub const DVEB_TOLERANCE: f64 = 0.005;
 pub const SWING_TOLERANCE: f64 = 0.01;
 /// The sigma of 40 samples scatters by 1/sqrt(78), 11 %, so 25 % is 2.2 of its standard deviations.
 pub const SIGMA_TOLERANCE: f64 = 0.25;
+pub const RON_TOLERANCE: f64 = 0.10;
+
+/// Supplies of the specification, at which the boot switch's Ron is compared.
+pub const SUPPLIES: [f64; 3] = [2.5, 3.3, 3.6];
 
 /// One predicted figure, held against one row of spec/values.csv at one point.
 #[derive(Debug, Clone, PartialEq)]
@@ -84,6 +88,29 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
         tolerance: SIGMA_TOLERANCE,
         unit: "degC",
     });
+    Ok(predictions)
+}
+
+/// Ron of the boot switch, the larger of the two emitters, at every corner, temperature and supply.
+pub fn boot_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction>> {
+    let bias = &sized.bias;
+    let currents = CoreCurrents::new(bias.reference_current_ua * 1e-6, bias, &sized.pnp_array);
+    let mut predictions = Vec::new();
+    for corner in CORNERS {
+        for celsius in TEMPERATURES {
+            for vdd in SUPPLIES {
+                let point = boot_ron(tables, &sized.boot, corner, celsius, vdd, currents)?;
+                predictions.push(Prediction {
+                    key: format!("predict:boot_ron:{corner}_{celsius}C_{vdd}V"),
+                    row: "boot_ron".into(),
+                    points: vec![format!("{corner} temp={celsius} vdd={vdd}")],
+                    value: point.ron,
+                    tolerance: RON_TOLERANCE,
+                    unit: "Ohm",
+                });
+            }
+        }
+    }
     Ok(predictions)
 }
 

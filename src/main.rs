@@ -106,7 +106,9 @@ fn draw(sized_path: &Path, out: &Path) -> Result<()> {
 fn predict(sized_path: &Path, tables: &Path) -> Result<()> {
     let sized = description::load_sized(sized_path)?;
     let tables = gmid::Tables::load(tables)?;
-    for prediction in compare::core_predictions(&sized, &tables)? {
+    let mut predictions = compare::core_predictions(&sized, &tables)?;
+    predictions.extend(compare::boot_predictions(&sized, &tables)?);
+    for prediction in predictions {
         println!("{:<32} {:>10.4} {} at {}", prediction.key, prediction.value, prediction.unit, prediction.points.join(" to "));
     }
     Ok(())
@@ -115,7 +117,8 @@ fn predict(sized_path: &Path, tables: &Path) -> Result<()> {
 fn compare(sized_path: &Path, values: &Path, pending: &Path, tables: &Path) -> Result<()> {
     let sized = description::load_sized(sized_path)?;
     let tables = gmid::Tables::load(tables)?;
-    let predictions = compare::core_predictions(&sized, &tables)?;
+    let mut predictions = compare::core_predictions(&sized, &tables)?;
+    predictions.extend(compare::boot_predictions(&sized, &tables)?);
     let values_text = std::fs::read_to_string(values).with_context(|| format!("cannot read {}", values.display()))?;
     let values = compare::read_values(&values_text).with_context(|| values.display().to_string())?;
     let pending_text = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
