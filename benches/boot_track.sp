@@ -4,6 +4,7 @@
 
 .param vdd=3.3
 .param itest=10u
+.csparam itest={itest}
 
 * EMITTERS
 vdd vdd 0 {vdd}
@@ -47,137 +48,144 @@ meas tran before1 find drop1 at=9.95u
 meas tran after1 find drop1 at=10.5u
 meas tran before2 find drop2 at=9.95u
 meas tran after2 find drop2 at=10.5u
-let ron1_ohm = (after1 - before1) / 10u
-let ron2_ohm = (after2 - before2) / 10u
-let ron_ohm = ron1_ohm
-if ron2_ohm > ron_ohm
-  let ron_ohm = ron2_ohm
+let first = (after1 - before1) / itest
+let second = (after2 - before2) / itest
+let larger = first
+if second > larger
+  let larger = second
 end
 
 * GATE STRESS
 * Every gate-to-terminal pair of the devices whose nodes leave the 0 to VDD range, on both switches.
 * The clock logic stays within the supply, which is the floor of the figure.
-let gate_stress_v = vdd
+let worst = vdd
 let stress = vecmax(abs(v(xdut1.g) - v(e1)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.g) - v(vh1)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.g) - v(vss)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.x) - v(xdut1.g)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.x) - v(xdut1.ct)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.y) - v(xdut1.ct)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.y) - v(vdd)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.yb) - v(xdut1.y)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.yb) - v(xdut1.ct)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.py) - v(xdut1.y)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.pyb) - v(xdut1.yb)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.pg) - v(xdut1.g)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.pe) - v(xdut1.cb)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.pe) - v(e1)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut1.pb) - v(xdut1.cb)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.g) - v(e2)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.g) - v(vh2)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.g) - v(vss)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.x) - v(xdut2.g)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.x) - v(xdut2.ct)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.y) - v(xdut2.ct)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.y) - v(vdd)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.yb) - v(xdut2.y)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.yb) - v(xdut2.ct)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.py) - v(xdut2.y)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.pyb) - v(xdut2.yb)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.pg) - v(xdut2.g)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.pe) - v(xdut2.cb)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.pe) - v(e2)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
 let stress = vecmax(abs(v(xdut2.pb) - v(xdut2.cb)))
-if stress > gate_stress_v
-  let gate_stress_v = stress
+if stress > worst
+  let worst = stress
 end
+* FIGURES
+* Every probed net enters the figures, so a net missing from the switch leaves them unset and the run void.
+let probes = vecmax(v(xdut1.g)) + vecmax(v(xdut1.ct)) + vecmax(v(xdut1.cb)) + vecmax(v(xdut1.x)) + vecmax(v(xdut1.y)) + vecmax(v(xdut1.yb)) + vecmax(v(xdut1.py)) + vecmax(v(xdut1.pyb)) + vecmax(v(xdut1.pg)) + vecmax(v(xdut1.pe)) + vecmax(v(xdut1.pb)) + vecmax(v(xdut2.g)) + vecmax(v(xdut2.ct)) + vecmax(v(xdut2.cb)) + vecmax(v(xdut2.x)) + vecmax(v(xdut2.y)) + vecmax(v(xdut2.yb)) + vecmax(v(xdut2.py)) + vecmax(v(xdut2.pyb)) + vecmax(v(xdut2.pg)) + vecmax(v(xdut2.pe)) + vecmax(v(xdut2.pb))
+let ron1_ohm = first + 0 * probes
+let ron2_ohm = second + 0 * probes
+let ron_ohm = larger + 0 * probes
+let gate_stress_v = worst + 0 * probes
 print ron1_ohm ron2_ohm ron_ohm gate_stress_v
 .endc
 .end

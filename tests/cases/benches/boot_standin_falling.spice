@@ -1,0 +1,15 @@
+* Boot switch stand-in whose on-resistance and gate both fall as the input rises
+.subckt magpie_boot_switch E VH CLK VDD VSS
+bsw e vh i = v(e, vh) / (500 - 1000 * (v(e) - 0.6))
+bg g vss v = 4.2 - 5 * (v(e) - 0.6)
+vct ct g 0
+vcb cb e 0
+vx x vss 0
+vy y ct 0
+vyb yb vss 0
+vpy py vss 0
+bpyb pyb vss v = v(vdd)
+vpg pg vss 0
+bpe pe vss v = v(vdd)
+vpb pb vss 0
+.ends
