@@ -109,6 +109,20 @@ fn nfet_as_a_switch_between_grid_points() {
 }
 
 #[test]
+fn nfet_switch_at_its_sized_boosted_point() {
+    // a finger of the sized switch at Q1's emitter and the boosted VGS of the sizing report, in the full
+    // tables that make gmid builds before the tests
+    let built = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid");
+    let tables = Tables::load(&built).expect("run make gmid first");
+    let device = "sky130_fd_pr__nfet_g5v0d10v5";
+    let point = tables.mos(device, "tt", 27.0).unwrap().at(4.675, 0.5, 0.604, 2.426).unwrap();
+    let [_, _, gds_lin] = direct(device, false, 4.675, 0.5, 0.604, 2.426, "nfet-boosted");
+    let error = gds_lin / point.gds_lin - 1.0;
+    println!("Ron: table {:.2} ohm, ngspice {:.2} ohm, {:+.4} %", 1.0 / point.gds_lin, 1.0 / gds_lin, 100.0 * error);
+    assert!(error.abs() <= 0.01, "{error}");
+}
+
+#[test]
 fn nfet_near_threshold_between_grid_points() {
     holds("sky130_fd_pr__nfet_g5v0d10v5", false, 6.5, 0.5, 0.3, 0.6125, "nfet-threshold");
 }
@@ -205,4 +219,40 @@ fn no_worker_fails() {
 #[test]
 fn a_missing_configuration_fails() {
     fails("absent", &[], &["absent.toml", "cannot read"]);
+}
+
+// BOOT SWITCH SIZING AT ITS MARGINS
+#[test]
+fn boot_switch_sizing_stops_at_the_first_width_and_plate_that_meet() {
+    use magpie::description::boot::BoostCap;
+    use magpie::predict::{boot_ron, CoreCurrents};
+
+    let built = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid");
+    let tables = Tables::load(&built).expect("run make gmid first");
+    let description = magpie::description::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/frontend.toml")).unwrap();
+    let (sized, _) = magpie::sizing::size(&description, &tables).unwrap();
+    let choice = &description.boot;
+    let supply = description.requirements.supply_min_v;
+    let currents = CoreCurrents::new(sized.bias.reference_current_ua * 1e-6, &sized.bias, &sized.pnp_array);
+    let worst = |boot: &magpie::description::Boot, key: fn(f64, f64) -> f64| {
+        let mut worst = f64::MIN;
+        for corner in ["tt", "ss", "ff"] {
+            for celsius in [0.0, 27.0, 100.0] {
+                let point = boot_ron(&tables, boot, corner, celsius, supply, currents).unwrap();
+                worst = worst.max(key(point.ron, point.vgs));
+            }
+        }
+        worst
+    };
+    let limit = choice.ron_max_ohm / choice.ron_margin;
+    assert!(worst(&sized.boot, |ron, _| ron) <= limit);
+    let mut narrower = sized.boot.clone();
+    narrower.switch_finger_width_nm -= 25; // 50 nm over both fingers
+    assert!(worst(&narrower, |ron, _| ron) > limit, "a narrower switch still meets {limit} ohm");
+
+    let least_vgs = |boot| -worst(boot, |_, vgs| -vgs);
+    assert!(least_vgs(&sized.boot) >= choice.boost_min_fraction * supply);
+    let mut smaller = sized.boot.clone();
+    smaller.boost_cap = BoostCap { columns: 2, rows: 1, ..sized.boot.boost_cap };
+    assert!(least_vgs(&smaller) < choice.boost_min_fraction * supply, "two plates would do");
 }
