@@ -1,6 +1,6 @@
 use crate::description::{Capacitor, Sized};
 use crate::layout::geometry::Library;
-use crate::layout::{array, bias, core};
+use crate::layout::{array, bias, boot, core};
 use crate::netlist;
 
 /// Everything that `magpie views` writes for one cell.
@@ -51,5 +51,12 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         },
         capacitor(&sized.hold_cap),
         capacitor(&sized.emitter_cap),
+        CellViews {
+            name: sized.boot.cell.clone(),
+            library: boot::draw(&sized.boot),
+            spice: netlist::boot_switch(&sized.boot).to_spice(source),
+            ground: vec!["VSS"],
+            power: vec!["VDD"],
+        },
     ]
 }

@@ -138,23 +138,37 @@ pub struct BootPoint {
     pub ron: f64,
 }
 
-/// Boosted VGS and on-resistance of the switch at input `vin`, with the table's gate capacitance.
+/// Charge that the switch fingers' gates take from VGS = 0 to `vgs`, integrated over the table's
+/// gate capacitance, because the gate starts at VSS and the small-signal figure at the end reads low.
+fn gate_charge(table: &MosTable, width: f64, length: f64, vin: f64, vgs: f64) -> Result<f64> {
+    const STEP: f64 = 0.025; // V, the tables' VGS step
+    let steps = (vgs / STEP).ceil().max(1.0) as usize;
+    let step = vgs / steps as f64;
+    let mut charge = 0.0;
+    for index in 0..steps {
+        charge += table.at(width, length, vin, (index as f64 + 0.5) * step)?.cgg_lin * step;
+    }
+    Ok(charge)
+}
+
+/// Boosted VGS and on-resistance of the switch at input `vin`, with the table's gate charge
+/// and the layout's parasitics and route resistance.
 pub fn boot_point(table: &MosTable, boot: &Boot, boost: f64, vdd: f64, vin: f64) -> Result<BootPoint> {
     let width = boot.switch_finger_width_nm as f64 / 1000.0;
     let length = boot.switch_length_nm as f64 / 1000.0;
     let fingers = boot.switch_fingers as f64;
     let top = boot.top_parasitic_ff * 1e-15;
+    let parasitic = boot.gate_parasitic_ff * 1e-15;
 
     // the gate capacitance follows the boosted VGS, which it sets
-    let mut vgs = boosted_vgs(vdd, vin, boost, boot.gate_parasitic_ff * 1e-15, top);
-    let mut gate = 0.0;
+    let mut vgs = boosted_vgs(vdd, vin, boost, parasitic, top);
+    let mut gate = parasitic;
     for _ in 0..4 {
-        let point = table.at(width, length, vin, vgs)?;
-        gate = fingers * point.cgg_lin + boot.gate_parasitic_ff * 1e-15;
+        gate = fingers * gate_charge(table, width, length, vin, vgs)? / vgs + parasitic;
         vgs = boosted_vgs(vdd, vin, boost, gate, top);
     }
     let point = table.at(width, length, vin, vgs)?;
-    Ok(BootPoint { vin, vgs, gate, ron: 1.0 / (fingers * point.gds_lin) })
+    Ok(BootPoint { vin, vgs, gate, ron: 1.0 / (fingers * point.gds_lin) + boot.route_ohm })
 }
 
 /// Emitter voltages of Q1 and Q2 at their bias currents.

@@ -258,6 +258,7 @@ pub fn size_boot(description: &Description, array: &PnpArray, bias: &Bias, table
         boost_cap: BoostCap { unit_width_nm: unit_nm, unit_length_nm: unit_nm, columns: 1, rows: 1 },
         gate_parasitic_ff: choice.gate_parasitic_ff,
         top_parasitic_ff: choice.top_parasitic_ff,
+        route_ohm: choice.route_ohm,
         devices: Roles {
             logic_nfet: device("logic_nfet", roles.logic_nfet)?,
             logic_pfet: device("logic_pfet", roles.logic_pfet)?,

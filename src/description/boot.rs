@@ -81,7 +81,8 @@ pub struct BootChoice {
     pub switch_finger_max_um: f64, // widest finger that the layout takes
     pub boost_unit_um: f64,        // side of a square boost plate
     pub gate_parasitic_ff: f64,    // on the gate beside the switch's own gates: junctions and wiring of the layout
-    pub top_parasitic_ff: f64,     // on the top plate to ground: the n-well and junctions of the boost pfets
+    pub top_parasitic_ff: f64,     // on the top plate to ground: wiring and junctions of the boost pfets
+    pub route_ohm: f64,            // E to VH through the layout's routes and contacts, beside the channel
     pub devices: Roles<DeviceChoice>,
     pub ring_gap_um: f64,
     pub ring_width_um: f64,
@@ -100,6 +101,7 @@ pub struct Boot {
     pub boost_cap: BoostCap,
     pub gate_parasitic_ff: f64,
     pub top_parasitic_ff: f64,
+    pub route_ohm: f64,
     pub devices: Roles<Device>,
     pub ring_gap_nm: i64,
     pub ring_width_nm: i64,
@@ -136,7 +138,11 @@ impl BootChoice {
         grid_nm("switch_length_um", self.switch_length_um)?;
         grid_nm("switch_finger_max_um", self.switch_finger_max_um)?;
         grid_nm("boost_unit_um", self.boost_unit_um)?;
-        for (name, value) in [("gate_parasitic_ff", self.gate_parasitic_ff), ("top_parasitic_ff", self.top_parasitic_ff)] {
+        for (name, value) in [
+            ("gate_parasitic_ff", self.gate_parasitic_ff),
+            ("top_parasitic_ff", self.top_parasitic_ff),
+            ("route_ohm", self.route_ohm),
+        ] {
             if !(value.is_finite() && value >= 0.0) {
                 return fail(format!("{name} must be zero or positive, found {value}"));
             }
@@ -165,7 +171,11 @@ impl Boot {
         for (name, device) in self.devices.named() {
             check_finger(name, device.width_nm, device.length_nm)?;
         }
-        for (name, value) in [("gate_parasitic_ff", self.gate_parasitic_ff), ("top_parasitic_ff", self.top_parasitic_ff)] {
+        for (name, value) in [
+            ("gate_parasitic_ff", self.gate_parasitic_ff),
+            ("top_parasitic_ff", self.top_parasitic_ff),
+            ("route_ohm", self.route_ohm),
+        ] {
             if !(value.is_finite() && value >= 0.0) {
                 return fail(format!("{name} must be zero or positive, found {value}"));
             }

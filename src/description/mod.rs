@@ -277,6 +277,7 @@ switch_finger_max_um = 6.0
 boost_unit_um = 11.0
 gate_parasitic_ff = 10.0
 top_parasitic_ff = 30.0
+route_ohm = 0.0
 ring_gap_um = 0.5
 ring_width_um = 0.505
 
@@ -313,6 +314,7 @@ route_width_um = 1.0
             boost_cap: boot::BoostCap { unit_width_nm: 10000, unit_length_nm: 10000, columns: 2, rows: 2 },
             gate_parasitic_ff: 10.0,
             top_parasitic_ff: 30.0,
+            route_ohm: 0.0,
             devices: boot::Roles {
                 logic_nfet: device(1000, 500),
                 logic_pfet: device(2000, 500),

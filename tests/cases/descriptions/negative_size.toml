@@ -62,6 +62,7 @@ switch_finger_max_um = 6.0
 boost_unit_um = 11.0
 gate_parasitic_ff = 10.0
 top_parasitic_ff = 30.0
+route_ohm = 0.0
 ring_gap_um = 0.5
 ring_width_um = 0.505
 

@@ -1,0 +1,123 @@
+Bootstrapped switch and the sampled error
+=========================================
+
+Each emitter is sampled by an nfet_g5v0d10v5 switch whose gate is boosted by a cap_mim_m3_1
+capacitor. The cell ``magpie_boot_switch`` holds the switch, its boost capacitor, the devices that
+move the capacitor and its own clock logic, all thick-oxide. ``magpie_switch_pair`` places two of
+them with the hold capacitors (``magpie_hold_cap``) and the equal emitter capacitors
+(``magpie_emitter_cap``), which is the part of the front end that decides the sampled error.
+
+Circuit
+-------
+
+The switch (MS) runs from E to VH. The boost capacitor sits between CT (top plate) and CB (bottom
+plate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Connects
+     - Gate
+     - On during
+   * - MS (fingers MS1, MS2)
+     - E to VH
+     - G
+     - track, boosted
+   * - MC, pfet in the CT well
+     - VDD to CT
+     - Y
+     - hold, charges the boost capacitor
+   * - MT, pfet in the CT well
+     - CT to G
+     - X
+     - track
+   * - MG
+     - G to VSS
+     - PG
+     - hold
+   * - MB
+     - CB to VSS
+     - PB
+     - hold
+   * - ME
+     - CB to E
+     - PE
+     - track
+   * - MYU, MYBU, MYD, MYBD
+     - level shifter on CT
+     - PY, PYB
+     - sets Y to CT (MC off) or to VSS (MC on)
+
+Eight inverters give four delayed copies of CLK (C0 to C3). C0 to C1 is two fast inverters, C1 to
+C2 and C2 to C3 each one slow inverter (0.42/4 µm) and one fast one. The phases are gates of these
+copies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Gate
+     - Turns on the switch at
+     - Turns off the switch at
+   * - PY (MC on when high)
+     - NOR(C0, C3)
+     - falls first: MC off
+     - rises last: MC on
+   * - X (MT off when high)
+     - NAND(C0, C1)
+     - falls with C1: G joins CT
+     - rises with C0: G leaves CT
+   * - PG (G to VSS)
+     - NOR(C0, C1)
+     - falls with C0
+     - rises with C1: switch off
+   * - PB (CB to VSS)
+     - NOR(C2, C3)
+     - falls with C2
+     - rises with C3
+   * - PE (CB to E)
+     - NOR(N2, N3), that is C2 and C3
+     - rises with C3: G boosted
+     - falls with C2: CB leaves E
+
+At the start of track MC turns off, then G is joined to CT while CB still sits on VSS, so G charges
+from the boost capacitor alone, then CB leaves VSS and moves onto E and lifts G by the emitter
+voltage. At the end of track X goes to VDD first, so MT stops feeding G. G is then pulled to VSS one
+inverter delay later, which is the sampling instant. CB leaves E only one slow stage after that and
+returns to VSS one stage later, and only then does MC recharge CT to VDD.
+
+We drive X from VDD rather than from CT on purpose. A level shifter on CT would take the charge for
+X from the boost capacitor, and so through CB from the emitter, a few nanoseconds before the
+sampling instant. The emitters recover from such a kick at their own rates (3.2 kΩ and 26 kΩ on
+equal capacitors), which showed up directly as sampled error in the schematic study. With X at VDD,
+MT sees 0.6 to 0.7 V less than its threshold while off, which leaks only during the few
+nanoseconds before G is low. MC, in contrast, must stay firmly off for the whole track, because any
+current that it draws from CT is drawn from the emitter through CB and shifts Q2's 1 µA bias. Its
+gate Y is therefore driven from CT by the level shifter, whose transitions happen only while CB is
+on VSS.
+
+Every node stays inside the rails or at CT, and CT stays below VDD plus the emitter voltage, so
+the largest gate-to-terminal voltage is about 4.3 V at 3.6 V. From power-up with CLK low, the logic
+holds G, CB and Y at VSS and CT and X at VDD, so no node floats except the hold node itself.
+
+Sizing
+------
+
+``magpie size`` sizes the boost capacitor and the switch at the lowest supply, every corner and
+every temperature, at both emitters.
+
+* The boosted VGS follows charge sharing between the boost capacitor Cb, charged to VDD with its
+  top-plate parasitic Ct, and the gate capacitance Cg, which faces the channel:
+  VGS = (VDD (Cb + Ct) − VIN Ct) / (Cb + Ct + Cg), that is VDD·Cb/(Cb + Cg) when Ct = 0.
+  Cg is the switch fingers' gate capacitance from the gm/ID table at the boosted point plus the gate
+  net's own parasitic. The least boost capacitor that keeps VGS at 95 % of VDD at 2.5 V is chosen
+  at the low MiM corner.
+* Ron = 1/gds at 10 mV across the switch, from the table at the boosted VGS and with the source
+  and body voltage at each emitter. The narrowest switch whose Ron stays under 500 Ω/1.2 is chosen.
+
+The two steps repeat until neither moves, because the switch's gate capacitance enters the charge
+sharing.
+
+Sampled error
+-------------
