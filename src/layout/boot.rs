@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use super::geometry::{contact_array, snap_down, Cell, Layer, Library, Rect};
 use super::mim::{least_distance, MimArray};
-use super::mos::{polarity, Finger, GuardRing, Group, Mos, Polarity, SIDE_GAP};
+use super::mos::{larger, polarity, Finger, GuardRing, Group, Mos, Polarity, SIDE_GAP};
 use super::rules::*;
 use crate::description::boot::Boot;
 use crate::netlist::{self, Instance};
@@ -15,10 +15,6 @@ pub const PROBES: [&str; 11] = ["G", "CT", "CB", "X", "Y", "YB", "PG", "PB", "PE
 /// Devices of the boost path, in row order between the logic well and the top-plate well.
 const BOOST_NFETS: [&str; 5] = ["MYD", "MYBD", "MB", "ME", "MG"];
 const TOP_PLATE_PFETS: [&str; 4] = ["MT", "MC", "MYBU", "MYU"];
-
-const fn larger(a: i64, b: i64) -> i64 {
-    if a > b { a } else { b }
-}
 
 /// Every track is tall enough to land a via1, so a drop can meet it anywhere.
 pub const TRACK: i64 = VIA1_LANDING;
@@ -453,6 +449,22 @@ mod tests {
     #[should_panic(expected = "no number")]
     fn garbled_size_is_refused() {
         nanometres("0.4x2");
+    }
+
+    #[test]
+    #[should_panic(expected = "the netlist has no MT")]
+    fn missing_boost_device_is_refused() {
+        let mut all = transistors(&netlist::boot_switch(&boot()).instances);
+        all.retain(|device| device.name != "MT");
+        segments(&all);
+    }
+
+    #[test]
+    #[should_panic(expected = "MC has its body on VDD, not CT")]
+    fn pfet_on_the_wrong_well_is_refused() {
+        let mut all = transistors(&netlist::boot_switch(&boot()).instances);
+        all.iter_mut().find(|device| device.name == "MC").unwrap().nets[3] = "VDD".into();
+        segments(&all);
     }
 
     #[test]

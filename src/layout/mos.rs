@@ -13,7 +13,7 @@ pub const DEVICES: &[(&str, Polarity)] = &[
     ("sky130_fd_pr__pfet_g5v0d10v5", Polarity::P),
 ];
 
-const fn larger(a: i64, b: i64) -> i64 {
+pub(crate) const fn larger(a: i64, b: i64) -> i64 {
     if a > b { a } else { b }
 }
 
