@@ -1,7 +1,10 @@
-use crate::description::{Capacitor, Sized};
+use crate::description::{Boot, Capacitor, Sized};
 use crate::layout::geometry::Library;
-use crate::layout::{array, bias, core};
+use crate::layout::{array, bias, core, pair};
 use crate::netlist;
+
+/// The boot switch's layout generator. The switch pair is drawn only once there is one.
+const BOOT_LAYOUT: Option<fn(&Boot) -> Library> = None;
 
 /// Everything that `magpie views` writes for one cell.
 pub struct CellViews {
@@ -27,7 +30,10 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         ground: vec![],
         power: vec![],
     };
-    vec![
+    let hold = capacitor(&sized.hold_cap);
+    let emitter = capacitor(&sized.emitter_cap);
+    let pair = BOOT_LAYOUT.map(|draw_boot| switch_pair(sized, &draw_boot(&sized.boot), &hold.library, &emitter.library, source));
+    let mut views = vec![
         CellViews {
             name: array.cell.clone(),
             library: array_library,
@@ -49,7 +55,49 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             ground: vec!["VSS"],
             power: vec!["VDD"],
         },
-        capacitor(&sized.hold_cap),
-        capacitor(&sized.emitter_cap),
-    ]
+        hold,
+        emitter,
+    ];
+    views.extend(pair);
+    views
+}
+
+pub fn switch_pair(sized: &Sized, boot: &Library, hold: &Library, emitter: &Library, source: &str) -> CellViews {
+    CellViews {
+        name: sized.pair.cell.clone(),
+        library: pair::draw(&sized.pair, boot, hold, emitter),
+        spice: netlist::switch_pair(&sized.pair, &sized.boot, &sized.hold_cap, &sized.emitter_cap).to_spice(source),
+        ground: vec!["VSS"],
+        power: vec!["VDD"],
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::description::tests_support::sized;
+    use crate::layout::pair::tests::stand_in;
+
+    #[test]
+    fn switch_pair_labels_every_port_of_its_netlist() {
+        let sized = sized();
+        let capacitor = |cell: &Capacitor| Library { cells: vec![cell.array().draw(&cell.cell).cell] };
+        let views = switch_pair(&sized, &stand_in(28000), &capacitor(&sized.hold_cap), &capacitor(&sized.emitter_cap), "frontend.sized.toml");
+        let header = views.spice.lines().find(|line| line.starts_with(".subckt")).unwrap();
+        let mut ports: Vec<&str> = header.split_whitespace().skip(2).collect();
+        let mut labels: Vec<&str> = views.library.top().labels.iter().map(|label| label.text.as_str()).collect();
+        ports.sort();
+        labels.sort();
+        labels.dedup();
+        assert_eq!(ports, labels);
+        assert_eq!(views.library.top().name, "magpie_switch_pair");
+        assert!(views.spice.contains("Xboot2 E2 VH2 CLK VDD VSS magpie_boot_switch"));
+    }
+
+    #[test]
+    fn frontend_leaves_the_pair_out_until_the_switch_is_drawn() {
+        let names: Vec<String> = frontend(&sized(), "frontend.sized.toml").into_iter().map(|views| views.name).collect();
+        assert_eq!(names.iter().any(|name| name == "magpie_switch_pair"), BOOT_LAYOUT.is_some());
+        assert!(names.iter().any(|name| name == "magpie_emitter_cap"));
+    }
 }

@@ -4,7 +4,9 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result};
 use chrono::NaiveDate;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+};
 use lef21::{
     LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint,
     LefPort, LefShape,
@@ -12,7 +14,7 @@ use lef21::{
 use rust_decimal::Decimal;
 
 use crate::layout::geometry::Library;
-use crate::layout::{Layer, Rect};
+use crate::layout::{Layer, Orientation, Rect};
 
 // FILE WRITING
 /// Writes through a temporary name, so a failed run leaves no half-written view.
@@ -53,6 +55,16 @@ fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
     })
 }
 
+/// No STRANS record for an unturned cell, so its reference reads as before.
+fn strans(orientation: Orientation) -> Option<GdsStrans> {
+    let (reflected, angle) = orientation.gds();
+    (orientation != Orientation::Normal).then(|| GdsStrans {
+        reflected,
+        angle: (angle != 0.0).then_some(angle),
+        ..Default::default()
+    })
+}
+
 /// Every date of the GDS. gds21 stamps the current time by default, so each run wrote a different file.
 fn fixed_dates() -> GdsDateTimes {
     let date = NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|day| day.and_hms_opt(0, 0, 0)).expect("valid date");
@@ -86,6 +98,7 @@ pub fn gds(library: &Library) -> Result<Vec<u8>> {
             structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
                 name: instance.cell.clone(),
                 xy: GdsPoint::new(instance.x as i32, instance.y as i32),
+                strans: strans(instance.orientation),
                 ..Default::default()
             }));
         }
@@ -186,6 +199,40 @@ mod tests {
         assert_eq!(library.structs.len(), 1);
         assert_eq!(library.structs[0].elems.len(), 3);
         assert!((library.units.db_unit() - 1e-9).abs() < 1e-15);
+    }
+
+    #[test]
+    fn turned_instances_carry_their_strans() {
+        let mut library = small();
+        let mut parent = Cell::new("parent");
+        parent.place("small", 0, 0);
+        parent.place_oriented("small", 3000, 0, Orientation::MirrorY);
+        parent.place_oriented("small", 0, 3000, Orientation::MirrorX);
+        parent.place_oriented("small", 3000, 3000, Orientation::Rotate180);
+        library.cells.push(parent);
+        let read = GdsLibrary::from_bytes(gds(&library).unwrap()).unwrap();
+        let turns: Vec<Option<(bool, Option<f64>)>> = read.structs[1]
+            .elems
+            .iter()
+            .map(|element| match element {
+                GdsElement::GdsStructRef(reference) => reference.strans.as_ref().map(|strans| (strans.reflected, strans.angle)),
+                other => panic!("{other:?}"),
+            })
+            .collect();
+        assert_eq!(turns, [None, Some((true, Some(180.0))), Some((true, None)), Some((false, Some(180.0)))]);
+    }
+
+    #[test]
+    fn lef_of_a_mirrored_block_starts_at_the_origin() {
+        let mut library = small();
+        let mut parent = Cell::new("parent");
+        parent.place_oriented("small", 1000, 0, Orientation::MirrorY);
+        parent.add(Layer::Met2, Rect::new(0, 0, 1000, 500));
+        parent.label("B", Layer::Met2, Rect::new(0, 0, 200, 200));
+        library.cells.push(parent);
+        let text = lef(&library, &[], &[], "small.sized.toml").unwrap();
+        assert!(text.contains("SIZE 1.000 BY 0.500"), "{text}");
+        assert!(text.contains("LAYER met1"), "{text}");
     }
 
     #[test]

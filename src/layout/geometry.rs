@@ -161,11 +161,60 @@ pub struct Label {
     pub rect: Rect, // the pin shape, drawn on the layer's pin purpose
 }
 
+/// How a placed cell is turned about its own origin before it is moved to its place.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub enum Orientation {
+    #[default]
+    Normal,
+    MirrorX,   // reflected about the x axis, y becomes -y
+    MirrorY,   // reflected about the y axis, x becomes -x
+    Rotate180,
+}
+
+impl Orientation {
+    pub fn apply(self, rect: Rect) -> Rect {
+        match self {
+            Orientation::Normal => rect,
+            Orientation::MirrorX => Rect::new(rect.x0, -rect.y1, rect.x1, -rect.y0),
+            Orientation::MirrorY => Rect::new(-rect.x1, rect.y0, -rect.x0, rect.y1),
+            Orientation::Rotate180 => Rect::new(-rect.x1, -rect.y1, -rect.x0, -rect.y0),
+        }
+    }
+
+    /// The orientation of the mirror image about a vertical line.
+    pub fn mirrored(self) -> Orientation {
+        match self {
+            Orientation::Normal => Orientation::MirrorY,
+            Orientation::MirrorY => Orientation::Normal,
+            Orientation::MirrorX => Orientation::Rotate180,
+            Orientation::Rotate180 => Orientation::MirrorX,
+        }
+    }
+
+    /// GDS reflection about the x axis, then the angle counter-clockwise in degrees.
+    pub fn gds(self) -> (bool, f64) {
+        match self {
+            Orientation::Normal => (false, 0.0),
+            Orientation::MirrorX => (true, 0.0),
+            Orientation::MirrorY => (true, 180.0),
+            Orientation::Rotate180 => (false, 180.0),
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {
     pub cell: String,
     pub x: i64,
     pub y: i64,
+    pub orientation: Orientation,
+}
+
+impl Instance {
+    /// A rectangle of the placed cell, in the frame of the cell that places it.
+    pub fn transform(&self, rect: Rect) -> Rect {
+        self.orientation.apply(rect).shift(self.x, self.y)
+    }
 }
 
 #[derive(Debug, Clone, PartialEq, Default)]
@@ -203,8 +252,12 @@ impl Cell {
     }
 
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
+        self.place_oriented(cell, x, y, Orientation::Normal);
+    }
+
+    pub fn place_oriented(&mut self, cell: &str, x: i64, y: i64, orientation: Orientation) {
         assert!(x % GRID == 0 && y % GRID == 0, "{cell} placed off the grid");
-        self.instances.push(Instance { cell: cell.into(), x, y });
+        self.instances.push(Instance { cell: cell.into(), x, y, orientation });
     }
 
     /// Moves everything in the cell, shapes, labels and placed cells alike.
@@ -252,7 +305,7 @@ impl Library {
         let mut shapes = cell.shapes.clone();
         for instance in &cell.instances {
             let child = self.cell(&instance.cell).expect("placed cell exists");
-            shapes.extend(self.flatten(child).into_iter().map(|(layer, rect)| (layer, rect.shift(instance.x, instance.y))));
+            shapes.extend(self.flatten(child).into_iter().map(|(layer, rect)| (layer, instance.transform(rect))));
         }
         shapes
     }
@@ -315,6 +368,54 @@ mod tests {
             assert!(contact.on_grid());
         }
         assert!(contacts[1].x0 - contacts[0].x1 >= 170);
+    }
+
+    fn child_and_parent(orientation: Orientation) -> Library {
+        let mut child = Cell::new("child");
+        child.add(Layer::Met1, Rect::new(100, 200, 700, 450));
+        child.add(Layer::Met2, Rect::new(-300, 50, 150, 900));
+        let mut parent = Cell::new("parent");
+        parent.place_oriented("child", 5000, 2000, orientation);
+        Library { cells: vec![child, parent] }
+    }
+
+    #[test]
+    fn mirrored_instance_is_the_reflection_of_the_normal_one() {
+        let normal = child_and_parent(Orientation::Normal);
+        let mirrored = child_and_parent(Orientation::MirrorY);
+        let reflected: Vec<(Layer, Rect)> = normal
+            .flatten(normal.top())
+            .into_iter()
+            .map(|(layer, rect)| (layer, Rect::new(10000 - rect.x1, rect.y0, 10000 - rect.x0, rect.y1)))
+            .collect();
+        assert_eq!(mirrored.flatten(mirrored.top()), reflected);
+        assert_eq!(reflected[0].1, Rect::new(4300, 2200, 4900, 2450));
+    }
+
+    #[test]
+    fn every_orientation_keeps_the_size_and_moves_the_box() {
+        let normal = child_and_parent(Orientation::Normal);
+        let bounds = normal.bounding_box(normal.top());
+        assert_eq!(bounds, Rect::new(4700, 2050, 5700, 2900));
+        for (orientation, wanted) in [
+            (Orientation::MirrorX, Rect::new(4700, 1100, 5700, 1950)),
+            (Orientation::MirrorY, Rect::new(4300, 2050, 5300, 2900)),
+            (Orientation::Rotate180, Rect::new(4300, 1100, 5300, 1950)),
+        ] {
+            let library = child_and_parent(orientation);
+            assert_eq!(library.bounding_box(library.top()), wanted, "{orientation:?}");
+        }
+    }
+
+    #[test]
+    fn mirroring_twice_gives_the_orientation_back() {
+        let rect = Rect::new(-300, 50, 150, 900);
+        for orientation in [Orientation::Normal, Orientation::MirrorX, Orientation::MirrorY, Orientation::Rotate180] {
+            assert_ne!(orientation.mirrored(), orientation);
+            assert_eq!(orientation.mirrored().mirrored(), orientation);
+            let image = orientation.apply(rect);
+            assert_eq!(orientation.mirrored().apply(rect), Rect::new(-image.x1, image.y0, -image.x0, image.y1));
+        }
     }
 
     #[test]

@@ -4,7 +4,8 @@ pub mod core;
 pub mod geometry;
 pub mod mim;
 pub mod mos;
+pub mod pair;
 pub mod pnp;
 pub mod rules;
 
-pub use geometry::{Cell, Instance, Label, Layer, Rect};
+pub use geometry::{Cell, Instance, Label, Layer, Orientation, Rect};

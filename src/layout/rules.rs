@@ -82,7 +82,8 @@ pub const MET2_SPACE: i64 = 140; // m2.2
 // VIA 2
 pub const VIA2_SIZE: i64 = 200; // via2.1a
 pub const VIA2_SPACE: i64 = 200; // via2.2
-pub const MET2_ENCLOSE_VIA2: i64 = 85; // via2.4a, applied on every side
+pub const MET2_ENCLOSE_VIA2: i64 = 85; // via2.5, applied on every side
+pub const MET2_ENCLOSE_VIA2_ACROSS: i64 = 40; // via2.4, when two opposite sides keep the via2.5 85 nm
 pub const MET3_ENCLOSE_VIA2: i64 = 65; // m3.4
 
 // METAL 3
@@ -94,10 +95,12 @@ pub const MET3_WIDE_SPACE: i64 = 400; // m3.3cd, met3 over 3 um wide
 pub const VIA3_SIZE: i64 = 200; // via3.1_a, via3.1_b
 pub const VIA3_SPACE: i64 = 200; // via3.2
 pub const MET4_ENCLOSE_VIA3: i64 = 65; // m4.3, applied on every side
+pub const MET3_ENCLOSE_VIA3: i64 = 90; // via3.5, applied on every side
 
 // METAL 4
 pub const MET4_WIDTH: i64 = 300; // m4.1
 pub const MET4_SPACE: i64 = 300; // m4.2
+pub const MET4_WIDE_SPACE: i64 = 400; // m4.5ab, met4 over 3 um wide
 
 // MIM CAPACITOR
 pub const CAPM_WIDTH: i64 = 1000; // capm.1
@@ -135,7 +138,7 @@ mod tests {
             HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH,
             MET3_WIDE_SPACE, VIA3_SIZE, VIA3_SPACE, MET4_ENCLOSE_VIA3, MET4_WIDTH, MET4_SPACE,
             CAPM_WIDTH, CAPM_SPACE, CAPM_BOTTOM_PLATE_SPACE, MET3_ENCLOSE_CAPM, CAPM_ENCLOSE_VIA3, CAPM_SPACE_VIA3,
-            CAPM_SPACE_MET3,
+            CAPM_SPACE_MET3, MET2_ENCLOSE_VIA2_ACROSS, MET3_ENCLOSE_VIA3, MET4_WIDE_SPACE,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }
