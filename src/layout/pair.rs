@@ -6,8 +6,9 @@ use crate::description::Pair;
 /// Ports of the boot switch, in the order their risers are placed.
 pub const BOOT_PORTS: [&str; 5] = ["E", "VH", "CLK", "VDD", "VSS"];
 
-/// Channel tracks from the switches upward. VSS runs between the clock and the sampled nets.
-const TRACKS: [&str; 5] = ["CLK", "VDD", "VSS", "E", "VH"];
+/// Channel tracks from the switches upward. VSS runs between each emitter and its hold node, because
+/// the two tracks run side by side out to the cell's edge and would otherwise couple across the open switch.
+const TRACKS: [&str; 5] = ["CLK", "VDD", "E", "VSS", "VH"];
 
 /// Height of the pads that carry a port up to met4, set by one via3 with its met3 enclosure.
 const STACK: i64 = VIA3_SIZE + 2 * MET3_ENCLOSE_VIA3;
@@ -606,6 +607,20 @@ pub(crate) mod tests {
             assert_eq!(left, right, "{net}");
             let straddling = wires.iter().filter(|wire| wire.net == net && 2 * wire.rect.x0 < twice && 2 * wire.rect.x1 > twice).count();
             assert_eq!(straddling, 0, "{net}");
+        }
+    }
+
+    #[test]
+    fn vss_shields_each_hold_track_from_the_clock_and_the_emitter() {
+        let (_, wires) = drawn();
+        let track = |net: &str| wires.iter().filter(|wire| wire.net == net && wire.layer == Layer::Met3).max_by_key(|wire| wire.rect.width()).unwrap().rect;
+        for side in ["1", "2"] {
+            let hold = track(&format!("VH{side}"));
+            let emitter = track(&format!("E{side}"));
+            let ground = track("VSS");
+            assert!(emitter.y1 < ground.y0 && ground.y1 < hold.y0);
+            assert_eq!(hold.y0 - ground.y1, MET3_SPACE.max(MET4_SPACE));
+            assert!(track("CLK").y1 < emitter.y0);
         }
     }
 
