@@ -6,9 +6,10 @@ use crate::description::Pair;
 /// Ports of the boot switch, in the order their risers are placed.
 pub const BOOT_PORTS: [&str; 5] = ["E", "VH", "CLK", "VDD", "VSS"];
 
-/// Channel tracks from the switches upward. VSS runs between each emitter and its hold node, because
-/// the two tracks run side by side out to the cell's edge and would otherwise couple across the open switch.
-const TRACKS: [&str; 5] = ["CLK", "VDD", "E", "VSS", "VH"];
+/// Channel tracks from the switches upward. Each hold track runs out to the cell's edge between two VSS
+/// tracks, because beside its emitter's track, or under the emitter capacitor's top plate terminal, it
+/// coupled 16 fF and 6 fF across the open switch. Ports, risers and drops use the lowest track of a net.
+const TRACKS: [&str; 6] = ["CLK", "VDD", "E", "VSS", "VH", "VSS"];
 
 /// Height of the pads that carry a port up to met4, set by one via3 with its met3 enclosure.
 const STACK: i64 = VIA3_SIZE + 2 * MET3_ENCLOSE_VIA3;
@@ -309,11 +310,9 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
     for rect in &obstacles.capm {
         first = first.max(placed(*rect).y1 + CAPM_SPACE_MET3);
     }
-    let track_y = |net: &str| {
-        let index = TRACKS.iter().position(|track| *track == net).expect("every port has a track") as i64;
-        first + index * pitch
-    };
-    let channel_top = track_y(TRACKS[TRACKS.len() - 1]) + route;
+    let track_at = |index: usize| first + index as i64 * pitch;
+    let track_y = |net: &str| track_at(TRACKS.iter().position(|track| *track == net).expect("every port has a track"));
+    let channel_top = track_at(TRACKS.len() - 1) + route;
 
     let hold_cap = turned(hold);
     let emitter_cap = turned(emitter);
@@ -377,8 +376,8 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
 
     // CHANNEL TRACKS
     // The shared nets run across the whole cell, and each sampled net from its own edge to its column.
-    for net in TRACKS {
-        let y = track_y(net);
+    for (index, net) in TRACKS.iter().enumerate() {
+        let y = track_at(index);
         let name = left(net);
         let mut right = 0;
         if name.ends_with('1') {
@@ -392,7 +391,7 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
     // BOTTOM PLATES
     // A met4 bus over each bottom plate terminal, kept the met4 space from the capacitor's own met4.
     // The two buses of a half meet in the gap between the capacitors, and the hold capacitor's bus
-    // reaches the centre line, where a column drops to the VSS track.
+    // reaches the centre line, where a column drops through the VSS tracks.
     let mut buses: Vec<Rect> = Vec::new();
     for (capacitor, outline) in [(&hold_cap, hold_outline), (&emitter_cap, emitter_outline)] {
         let shift = |rect: Rect| rect.shift(outline.x0 - capacitor.outline.x0, outline.y0 - capacitor.outline.y0);
@@ -418,10 +417,12 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
     add("VSS", Layer::Met4, joint);
     add("VSS", Layer::Met4, Rect::new(joint.x0, hold_bus.y0, 0, hold_bus.y1));
     add("VSS", Layer::Met4, Rect::new(emitter_bus.x0, emitter_bus.y0, joint.x1, emitter_bus.y1));
-    let vss = track_y("VSS");
-    add("VSS", Layer::Met4, Rect::new(-half_route, vss, 0, hold_bus.y1));
-    for cut in cuts(Rect::new(-half_route, vss, 0, vss + route), VIA3_SIZE, VIA3_SPACE, via3_enclosure, via3_enclosure) {
-        add("VSS", Layer::Via3, cut);
+    add("VSS", Layer::Met4, Rect::new(-half_route, track_y("VSS"), 0, hold_bus.y1));
+    for (index, _) in TRACKS.iter().enumerate().filter(|(_, net)| **net == "VSS") {
+        let y = track_at(index);
+        for cut in cuts(Rect::new(-half_route, y, 0, y + route), VIA3_SIZE, VIA3_SPACE, via3_enclosure, via3_enclosure) {
+            add("VSS", Layer::Via3, cut);
+        }
     }
 
     // MIRROR
@@ -443,8 +444,8 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
     }
 
     // PORTS
-    // Each track's outer end carries its port, so the shared nets have one on each side.
-    for net in TRACKS {
+    // The outer end of each net's lowest track carries its port, so the shared nets have one on each side.
+    for net in BOOT_PORTS {
         let y = track_y(net);
         let end = Rect::new(left_edge, y, left_edge + route, y + route);
         let name = left(net);
@@ -611,16 +612,24 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn vss_shields_each_hold_track_from_the_clock_and_the_emitter() {
+    fn vss_shields_each_hold_track_from_the_emitter() {
         let (_, wires) = drawn();
-        let track = |net: &str| wires.iter().filter(|wire| wire.net == net && wire.layer == Layer::Met3).max_by_key(|wire| wire.rect.width()).unwrap().rect;
+        let tracks = |net: &str| -> Vec<Rect> {
+            let mut found: Vec<Rect> =
+                wires.iter().filter(|wire| wire.net == net && wire.layer == Layer::Met3 && wire.rect.width() > 4 * wire.rect.height()).map(|wire| wire.rect).collect();
+            found.sort_by_key(|rect| (rect.y0, rect.x0));
+            found
+        };
+        // one piece of each shared track on either side of the centre line
+        let ground = tracks("VSS");
+        assert_eq!(ground.len(), 4);
+        let (lower, upper) = (ground[0], ground[2]);
         for side in ["1", "2"] {
-            let hold = track(&format!("VH{side}"));
-            let emitter = track(&format!("E{side}"));
-            let ground = track("VSS");
-            assert!(emitter.y1 < ground.y0 && ground.y1 < hold.y0);
-            assert_eq!(hold.y0 - ground.y1, MET3_SPACE.max(MET4_SPACE));
-            assert!(track("CLK").y1 < emitter.y0);
+            let hold = tracks(&format!("VH{side}"))[0];
+            let emitter = tracks(&format!("E{side}"))[0];
+            assert_eq!(hold.y0 - lower.y1, MET3_SPACE.max(MET4_SPACE));
+            assert_eq!(upper.y0 - hold.y1, MET3_SPACE.max(MET4_SPACE));
+            assert!(emitter.y1 < lower.y0 && tracks("CLK")[0].y1 < emitter.y0);
         }
     }
 
