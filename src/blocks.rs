@@ -1,10 +1,7 @@
-use crate::description::{Boot, Capacitor, Sized};
+use crate::description::{Capacitor, Sized};
 use crate::layout::geometry::Library;
-use crate::layout::{array, bias, core, pair};
+use crate::layout::{array, bias, boot, core, pair};
 use crate::netlist;
-
-/// The boot switch's layout generator. The switch pair is drawn only once there is one.
-const BOOT_LAYOUT: Option<fn(&Boot) -> Library> = None;
 
 /// Everything that `magpie views` writes for one cell.
 pub struct CellViews {
@@ -32,8 +29,9 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
     };
     let hold = capacitor(&sized.hold_cap);
     let emitter = capacitor(&sized.emitter_cap);
-    let pair = BOOT_LAYOUT.map(|draw_boot| switch_pair(sized, &draw_boot(&sized.boot), &hold.library, &emitter.library, source));
-    let mut views = vec![
+    let boot_library = boot::draw(&sized.boot);
+    let pair = switch_pair(sized, &boot_library, &hold.library, &emitter.library, source);
+    vec![
         CellViews {
             name: array.cell.clone(),
             library: array_library,
@@ -57,9 +55,15 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         },
         hold,
         emitter,
-    ];
-    views.extend(pair);
-    views
+        CellViews {
+            name: sized.boot.cell.clone(),
+            library: boot_library,
+            spice: netlist::boot_switch(&sized.boot).to_spice(source),
+            ground: vec!["VSS"],
+            power: vec!["VDD"],
+        },
+        pair,
+    ]
 }
 
 pub fn switch_pair(sized: &Sized, boot: &Library, hold: &Library, emitter: &Library, source: &str) -> CellViews {
@@ -95,9 +99,11 @@ mod tests {
     }
 
     #[test]
-    fn frontend_leaves_the_pair_out_until_the_switch_is_drawn() {
+    fn frontend_draws_the_pair_after_its_parts() {
         let names: Vec<String> = frontend(&sized(), "frontend.sized.toml").into_iter().map(|views| views.name).collect();
-        assert_eq!(names.iter().any(|name| name == "magpie_switch_pair"), BOOT_LAYOUT.is_some());
-        assert!(names.iter().any(|name| name == "magpie_emitter_cap"));
+        let at = |cell: &str| names.iter().position(|name| name == cell).unwrap();
+        for part in ["magpie_hold_cap", "magpie_emitter_cap", "magpie_boot_switch"] {
+            assert!(at(part) < at("magpie_switch_pair"), "{part}");
+        }
     }
 }

@@ -507,9 +507,11 @@ pub(crate) mod tests {
         (sized.pair, stand_in(28000), hold, emitter)
     }
 
-    fn drawn() -> (Library, Vec<Wire>) {
+    /// The pair on the stand-in and on the boot switch generator's own layout.
+    fn cases() -> Vec<(Library, Vec<Wire>)> {
         let (pair, boot, hold, emitter) = parts();
-        layout(&pair, &boot, &hold, &emitter)
+        let drawn = crate::layout::boot::draw(&crate::description::tests_support::boot());
+        vec![layout(&pair, &boot, &hold, &emitter), layout(&pair, &drawn, &hold, &emitter)]
     }
 
     fn centre_twice(library: &Library) -> i64 {
@@ -546,32 +548,34 @@ pub(crate) mod tests {
 
     #[test]
     fn halves_reflect_about_the_centre_line() {
-        let (library, _) = drawn();
-        let twice = centre_twice(&library);
-        let shapes = library.flatten(library.top());
-        let reflected: Vec<(Layer, Rect)> = shapes.iter().map(|(layer, rect)| (*layer, reflect(*rect, twice))).collect();
-        assert_eq!(sorted(shapes), sorted(reflected));
+        for (library, _) in cases() {
+            let twice = centre_twice(&library);
+            let shapes = library.flatten(library.top());
+            let reflected: Vec<(Layer, Rect)> = shapes.iter().map(|(layer, rect)| (*layer, reflect(*rect, twice))).collect();
+            assert_eq!(sorted(shapes), sorted(reflected));
 
-        let instances = &library.top().instances;
-        assert_eq!(instances.len(), 6);
-        for instance in instances {
-            let partners: Vec<_> = instances
-                .iter()
-                .filter(|other| other.cell == instance.cell && other.x == twice - instance.x && other.y == instance.y)
-                .collect();
-            assert_eq!(partners.len(), 1, "{instance:?}");
-            assert_eq!(partners[0].orientation, instance.orientation.mirrored());
+            let instances = &library.top().instances;
+            assert_eq!(instances.len(), 6);
+            for instance in instances {
+                let partners: Vec<_> = instances
+                    .iter()
+                    .filter(|other| other.cell == instance.cell && other.x == twice - instance.x && other.y == instance.y)
+                    .collect();
+                assert_eq!(partners.len(), 1, "{instance:?}");
+                assert_eq!(partners[0].orientation, instance.orientation.mirrored());
+            }
+            let boots: Vec<Orientation> =
+                instances.iter().filter(|instance| instance.cell == "magpie_boot_switch").map(|instance| instance.orientation).collect();
+            assert_eq!(boots, [Orientation::Normal, Orientation::MirrorY]);
         }
-        let boots: Vec<Orientation> =
-            instances.iter().filter(|instance| instance.cell == "magpie_boot_switch").map(|instance| instance.orientation).collect();
-        assert_eq!(boots, [Orientation::Normal, Orientation::MirrorY]);
     }
 
     #[test]
     fn wires_are_exactly_the_top_cell_shapes() {
-        let (library, wires) = drawn();
-        let drawn: Vec<(Layer, Rect)> = wires.iter().map(|wire| (wire.layer, wire.rect)).collect();
-        assert_eq!(sorted(library.top().shapes.clone()), sorted(drawn));
+        for (library, wires) in cases() {
+            let drawn: Vec<(Layer, Rect)> = wires.iter().map(|wire| (wire.layer, wire.rect)).collect();
+            assert_eq!(sorted(library.top().shapes.clone()), sorted(drawn));
+        }
     }
 
     /// Length of each layer's wiring of a net: the long side of each wire, and the count of cuts.
@@ -590,145 +594,151 @@ pub(crate) mod tests {
 
     #[test]
     fn each_half_routes_the_same_lengths_on_the_same_layers() {
-        let (library, wires) = drawn();
-        let twice = centre_twice(&library);
-        for (one, two) in [("E1", "E2"), ("VH1", "VH2")] {
-            let first = lengths(&wires, |wire| wire.net == one);
-            assert_eq!(first, lengths(&wires, |wire| wire.net == two), "{one} {two}");
-            assert!(first.iter().any(|(layer, _, _)| *layer == Layer::Met3) && first.iter().any(|(layer, _, _)| *layer == Layer::Met4));
-            let mut mirrored: Vec<Rect> = wires.iter().filter(|wire| wire.net == one).map(|wire| reflect(wire.rect, twice)).collect();
-            let mut second: Vec<Rect> = wires.iter().filter(|wire| wire.net == two).map(|wire| wire.rect).collect();
-            mirrored.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
-            second.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
-            assert_eq!(mirrored, second);
-        }
-        for net in ["CLK", "VDD", "VSS"] {
-            let left = lengths(&wires, |wire| wire.net == net && 2 * wire.rect.x1 <= twice);
-            let right = lengths(&wires, |wire| wire.net == net && 2 * wire.rect.x0 >= twice);
-            assert_eq!(left, right, "{net}");
-            let straddling = wires.iter().filter(|wire| wire.net == net && 2 * wire.rect.x0 < twice && 2 * wire.rect.x1 > twice).count();
-            assert_eq!(straddling, 0, "{net}");
+        for (library, wires) in cases() {
+            let twice = centre_twice(&library);
+            for (one, two) in [("E1", "E2"), ("VH1", "VH2")] {
+                let first = lengths(&wires, |wire| wire.net == one);
+                assert_eq!(first, lengths(&wires, |wire| wire.net == two), "{one} {two}");
+                assert!(first.iter().any(|(layer, _, _)| *layer == Layer::Met3) && first.iter().any(|(layer, _, _)| *layer == Layer::Met4));
+                let mut mirrored: Vec<Rect> = wires.iter().filter(|wire| wire.net == one).map(|wire| reflect(wire.rect, twice)).collect();
+                let mut second: Vec<Rect> = wires.iter().filter(|wire| wire.net == two).map(|wire| wire.rect).collect();
+                mirrored.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
+                second.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
+                assert_eq!(mirrored, second);
+            }
+            for net in ["CLK", "VDD", "VSS"] {
+                let left = lengths(&wires, |wire| wire.net == net && 2 * wire.rect.x1 <= twice);
+                let right = lengths(&wires, |wire| wire.net == net && 2 * wire.rect.x0 >= twice);
+                assert_eq!(left, right, "{net}");
+                let straddling = wires.iter().filter(|wire| wire.net == net && 2 * wire.rect.x0 < twice && 2 * wire.rect.x1 > twice).count();
+                assert_eq!(straddling, 0, "{net}");
+            }
         }
     }
 
     #[test]
     fn vss_shields_each_hold_track_from_the_emitter() {
-        let (_, wires) = drawn();
-        let tracks = |net: &str| -> Vec<Rect> {
-            let mut found: Vec<Rect> =
-                wires.iter().filter(|wire| wire.net == net && wire.layer == Layer::Met3 && wire.rect.width() > 4 * wire.rect.height()).map(|wire| wire.rect).collect();
-            found.sort_by_key(|rect| (rect.y0, rect.x0));
-            found
-        };
-        // one piece of each shared track on either side of the centre line
-        let ground = tracks("VSS");
-        assert_eq!(ground.len(), 4);
-        let (lower, upper) = (ground[0], ground[2]);
-        for side in ["1", "2"] {
-            let hold = tracks(&format!("VH{side}"))[0];
-            let emitter = tracks(&format!("E{side}"))[0];
-            assert_eq!(hold.y0 - lower.y1, MET3_SPACE.max(MET4_SPACE));
-            assert_eq!(upper.y0 - hold.y1, MET3_SPACE.max(MET4_SPACE));
-            assert!(emitter.y1 < lower.y0 && tracks("CLK")[0].y1 < emitter.y0);
+        for (_, wires) in cases() {
+            let tracks = |net: &str| -> Vec<Rect> {
+                let mut found: Vec<Rect> =
+                    wires.iter().filter(|wire| wire.net == net && wire.layer == Layer::Met3 && wire.rect.width() > 4 * wire.rect.height()).map(|wire| wire.rect).collect();
+                found.sort_by_key(|rect| (rect.y0, rect.x0));
+                found
+            };
+            // one piece of each shared track on either side of the centre line
+            let ground = tracks("VSS");
+            assert_eq!(ground.len(), 4);
+            let (lower, upper) = (ground[0], ground[2]);
+            for side in ["1", "2"] {
+                let hold = tracks(&format!("VH{side}"))[0];
+                let emitter = tracks(&format!("E{side}"))[0];
+                assert_eq!(hold.y0 - lower.y1, MET3_SPACE.max(MET4_SPACE));
+                assert_eq!(upper.y0 - hold.y1, MET3_SPACE.max(MET4_SPACE));
+                assert!(emitter.y1 < lower.y0 && tracks("CLK")[0].y1 < emitter.y0);
+            }
         }
     }
 
     #[test]
     fn every_shape_label_and_instance_on_the_grid() {
-        let (library, _) = drawn();
-        let top = library.top();
-        let bounds = library.bounding_box(top);
-        assert_eq!((bounds.x0, bounds.y0), (0, 0));
-        assert!(library.flatten(top).iter().all(|(_, rect)| rect.on_grid()));
-        assert!(top.labels.iter().all(|label| label.rect.on_grid()));
-        assert!(top.instances.iter().all(|instance| instance.x % GRID == 0 && instance.y % GRID == 0));
+        for (library, _) in cases() {
+            let top = library.top();
+            let bounds = library.bounding_box(top);
+            assert_eq!((bounds.x0, bounds.y0), (0, 0));
+            assert!(library.flatten(top).iter().all(|(_, rect)| rect.on_grid()));
+            assert!(top.labels.iter().all(|label| label.rect.on_grid()));
+            assert!(top.instances.iter().all(|instance| instance.x % GRID == 0 && instance.y % GRID == 0));
+        }
     }
 
     #[test]
     fn ports_are_labelled_on_met3_at_the_edges() {
-        let (library, wires) = drawn();
-        let top = library.top();
-        let bounds = library.bounding_box(top);
-        let mut texts: Vec<&str> = top.labels.iter().map(|label| label.text.as_str()).collect();
-        texts.sort();
-        assert_eq!(texts, ["CLK", "CLK", "E1", "E2", "VDD", "VDD", "VH1", "VH2", "VSS", "VSS"]);
-        for label in &top.labels {
-            assert_eq!(label.layer, Layer::Met3);
-            assert!(label.rect.x0 == bounds.x0 || label.rect.x1 == bounds.x1, "{label:?}");
-            let own = wires.iter().any(|wire| wire.net == label.text && wire.layer == Layer::Met3 && wire.rect.intersection(&label.rect) == Some(label.rect));
-            assert!(own, "{label:?}");
-        }
-        for (text, side) in [("E1", bounds.x0), ("VH1", bounds.x0), ("E2", bounds.x1), ("VH2", bounds.x1)] {
-            let rect = top.label_rect(text).unwrap();
-            assert!(rect.x0 == side || rect.x1 == side, "{text}");
+        for (library, wires) in cases() {
+            let top = library.top();
+            let bounds = library.bounding_box(top);
+            let mut texts: Vec<&str> = top.labels.iter().map(|label| label.text.as_str()).collect();
+            texts.sort();
+            assert_eq!(texts, ["CLK", "CLK", "E1", "E2", "VDD", "VDD", "VH1", "VH2", "VSS", "VSS"]);
+            for label in &top.labels {
+                assert_eq!(label.layer, Layer::Met3);
+                assert!(label.rect.x0 == bounds.x0 || label.rect.x1 == bounds.x1, "{label:?}");
+                let own = wires.iter().any(|wire| wire.net == label.text && wire.layer == Layer::Met3 && wire.rect.intersection(&label.rect) == Some(label.rect));
+                assert!(own, "{label:?}");
+            }
+            for (text, side) in [("E1", bounds.x0), ("VH1", bounds.x0), ("E2", bounds.x1), ("VH2", bounds.x1)] {
+                let rect = top.label_rect(text).unwrap();
+                assert!(rect.x0 == side || rect.x1 == side, "{text}");
+            }
         }
     }
 
     #[test]
     fn capacitors_keep_their_distances_from_other_met3() {
-        let (library, wires) = drawn();
-        let mut plates: Vec<Rect> = Vec::new();
-        let mut bottoms: Vec<Rect> = Vec::new();
-        for cell in ["magpie_hold_cap", "magpie_emitter_cap"] {
-            for shapes in placed_shapes(&library, cell) {
-                plates.extend(of_layer(&shapes, Layer::Capm));
-                bottoms.extend(of_layer(&shapes, Layer::Met3));
+        for (library, wires) in cases() {
+            let mut plates: Vec<Rect> = Vec::new();
+            let mut bottoms: Vec<Rect> = Vec::new();
+            for cell in ["magpie_hold_cap", "magpie_emitter_cap"] {
+                for shapes in placed_shapes(&library, cell) {
+                    plates.extend(of_layer(&shapes, Layer::Capm));
+                    bottoms.extend(of_layer(&shapes, Layer::Met3));
+                }
             }
-        }
-        assert_eq!(bottoms.len(), 4);
-        for (index, a) in bottoms.iter().enumerate() {
-            for b in &bottoms[index + 1..] {
-                assert!(distance_squared(a, b) >= mim::least_distance().pow(2));
+            assert_eq!(bottoms.len(), 4);
+            for (index, a) in bottoms.iter().enumerate() {
+                for b in &bottoms[index + 1..] {
+                    assert!(distance_squared(a, b) >= mim::least_distance().pow(2));
+                }
             }
-        }
-        let mut other: Vec<Rect> = wires.iter().filter(|wire| wire.layer == Layer::Met3).map(|wire| wire.rect).collect();
-        for shapes in placed_shapes(&library, "magpie_boot_switch") {
-            other.extend(of_layer(&shapes, Layer::Met3));
-        }
-        for met3 in &other {
-            assert!(plates.iter().all(|plate| distance_squared(met3, plate) >= CAPM_SPACE_MET3.pow(2)), "{met3:?}");
-            assert!(bottoms.iter().all(|bottom| distance_squared(met3, bottom) >= MET3_WIDE_SPACE.pow(2)), "{met3:?}");
-        }
-        // via3 beside a plate, on the bottom plate terminals
-        for via in wires.iter().filter(|wire| wire.layer == Layer::Via3) {
-            assert!(plates.iter().all(|plate| plate.intersection(&via.rect).is_none() && distance_squared(&via.rect, plate) >= CAPM_SPACE_VIA3.pow(2)));
+            let mut other: Vec<Rect> = wires.iter().filter(|wire| wire.layer == Layer::Met3).map(|wire| wire.rect).collect();
+            for shapes in placed_shapes(&library, "magpie_boot_switch") {
+                other.extend(of_layer(&shapes, Layer::Met3));
+            }
+            for met3 in &other {
+                assert!(plates.iter().all(|plate| distance_squared(met3, plate) >= CAPM_SPACE_MET3.pow(2)), "{met3:?}");
+                assert!(bottoms.iter().all(|bottom| distance_squared(met3, bottom) >= MET3_WIDE_SPACE.pow(2)), "{met3:?}");
+            }
+            // via3 beside a plate, on the bottom plate terminals
+            for via in wires.iter().filter(|wire| wire.layer == Layer::Via3) {
+                assert!(plates.iter().all(|plate| plate.intersection(&via.rect).is_none() && distance_squared(&via.rect, plate) >= CAPM_SPACE_VIA3.pow(2)));
+            }
         }
     }
 
     #[test]
     fn different_nets_keep_their_spacing() {
-        let (library, wires) = drawn();
-        for (layer, space) in [(Layer::Met3, MET3_SPACE), (Layer::Met4, MET4_SPACE)] {
-            let on: Vec<&Wire> = wires.iter().filter(|wire| wire.layer == layer).collect();
-            for (index, a) in on.iter().enumerate() {
-                for b in &on[index + 1..] {
-                    if a.net != b.net {
-                        assert!(distance_squared(&a.rect, &b.rect) >= space * space, "{a:?} {b:?}");
+        for (library, wires) in cases() {
+            for (layer, space) in [(Layer::Met3, MET3_SPACE), (Layer::Met4, MET4_SPACE)] {
+                let on: Vec<&Wire> = wires.iter().filter(|wire| wire.layer == layer).collect();
+                for (index, a) in on.iter().enumerate() {
+                    for b in &on[index + 1..] {
+                        if a.net != b.net {
+                            assert!(distance_squared(&a.rect, &b.rect) >= space * space, "{a:?} {b:?}");
+                        }
                     }
                 }
             }
-        }
 
-        // the switch's own met4 and the capacitors' top plate metal, which is a net of its own
-        let met4: Vec<&Wire> = wires.iter().filter(|wire| wire.layer == Layer::Met4).collect();
-        for shapes in placed_shapes(&library, "magpie_boot_switch") {
-            for own in of_layer(&shapes, Layer::Met4) {
-                assert!(met4.iter().all(|wire| distance_squared(&wire.rect, &own) >= MET4_WIDE_SPACE.pow(2)));
-            }
-        }
-        let twice = centre_twice(&library);
-        for (cell, net) in [("magpie_hold_cap", "VH"), ("magpie_emitter_cap", "E")] {
-            for shapes in placed_shapes(&library, cell) {
-                let outline = shapes.iter().map(|(_, rect)| *rect).reduce(|sum, rect| sum.union(&rect)).unwrap();
-                let side = if 2 * outline.x1 <= twice { "1" } else { "2" };
-                let top_net = format!("{net}{side}");
-                for plate in of_layer(&shapes, Layer::Met4) {
-                    for wire in met4.iter().filter(|wire| wire.net != top_net) {
-                        assert!(distance_squared(&wire.rect, &plate) >= MET4_SPACE.pow(2), "{wire:?} {plate:?}");
-                    }
+            // the switch's own met4 and the capacitors' top plate metal, which is a net of its own
+            let met4: Vec<&Wire> = wires.iter().filter(|wire| wire.layer == Layer::Met4).collect();
+            for shapes in placed_shapes(&library, "magpie_boot_switch") {
+                for own in of_layer(&shapes, Layer::Met4) {
+                    assert!(met4.iter().all(|wire| distance_squared(&wire.rect, &own) >= MET4_WIDE_SPACE.pow(2)));
                 }
-                let touching = met4.iter().filter(|wire| wire.net == top_net && wire.rect.intersection(&outline).is_some()).count();
-                assert_eq!(touching, 1, "{cell}");
+            }
+            let twice = centre_twice(&library);
+            for (cell, net) in [("magpie_hold_cap", "VH"), ("magpie_emitter_cap", "E")] {
+                for shapes in placed_shapes(&library, cell) {
+                    let outline = shapes.iter().map(|(_, rect)| *rect).reduce(|sum, rect| sum.union(&rect)).unwrap();
+                    let side = if 2 * outline.x1 <= twice { "1" } else { "2" };
+                    let top_net = format!("{net}{side}");
+                    for plate in of_layer(&shapes, Layer::Met4) {
+                        for wire in met4.iter().filter(|wire| wire.net != top_net) {
+                            assert!(distance_squared(&wire.rect, &plate) >= MET4_SPACE.pow(2), "{wire:?} {plate:?}");
+                        }
+                    }
+                    let touching = met4.iter().filter(|wire| wire.net == top_net && wire.rect.intersection(&outline).is_some()).count();
+                    assert_eq!(touching, 1, "{cell}");
+                }
             }
         }
     }

@@ -116,6 +116,27 @@ The netlist lists one kit device per plate (`XC1 TOP BOT sky130_fd_pr__cap_mim_m
 
 Note that Magic counts met4 over a plate as coupling to the bottom plate, about 0.1 fF/µm², which the plate itself shields in silicon. In a trial extraction, a met4 sheet over the whole array put 139 fF of such coupling between TOP and BOT of the hold capacitor, so the straps are kept narrow. The extracted hold capacitor now carries 35 fF between its terminals and the emitter capacitor 68 fF.
 
+## The switch pair
+
+`magpie_switch_pair` holds two boot switches with their hold and emitter capacitors, wired as `netlist::switch_pair`. It exists to measure the sampled error of ΔVEB = VH1 − VH2 after extraction, so the right half is the mirror image of the left about the vertical centre line. The second switch and its capacitors are the first ones placed mirrored (a GDS STRANS reflection), and every wire of the left half is drawn again reflected, so E1 and E2, VH1 and VH2, and the two halves of CLK have the same lengths on the same layers. The generator is src/layout/pair.rs.
+
+From the bottom up, the cell contains:
+- the two switches, each half of `spacing_nm` (2 µm) from the centre line,
+- a channel of met3 tracks, `route_width_nm` (1 µm) wide, in the order CLK, VDD, E, VSS, VH, VSS,
+- the hold capacitors beside the centre line and the emitter capacitors outside them, mirrored about x so that their met4 top plate terminals face the channel.
+
+Each port of a switch is found by its label. A via stack at the port carries it to a met4 column that rises straight to its track. The generator takes the leftmost column along the port's metal that keeps clear of the switch's own met3, met4 and capacitor plates and of the columns already taken, and stops with an error if there is none. The via2 lands on the switch's 0.32 µm met2 track with 85 nm of met2 along the track (via2.5) and 60 nm across it, which via2.4 allows down to 40 nm. Each capacitor's top plate terminal drops on met4 straight to its track, as near its switch's column as the other nets allow. The bottom plates are joined by a met4 bus over each bottom plate terminal, kept 0.3 µm from the capacitor's own met4. The two buses of a half meet in the gap between the capacitors, and a column on the centre line takes them down to the VSS tracks.
+
+Each hold track runs between two VSS tracks out to the cell's edge. In trial extractions, VH beside E coupled 16 fF across the open switch, and VH under the emitter capacitor's terminal 6 fF. With the shields, the pair's wiring adds about 1.5 fF between E1 and VH1 to the 2.0 fF that the switch has inside.
+
+| Port | Layer | Description |
+|---|---|---|
+| E1, E2 | met3, left and right edge | emitter inputs, each on its own switch and emitter capacitor |
+| VH1, VH2 | met3, left and right edge | hold nodes |
+| CLK | met3, both edges | sampling clock of both switches |
+| VDD | met3, both edges | supply |
+| VSS | met3, both edges | ground and every bottom plate |
+
 ## gm/ID and PNP tables
 
 `magpie size` reads its device figures from tables that `magpie gmid` builds with ngspice on the kit's
@@ -224,6 +245,8 @@ a 1 µA reference.
 | Area of magpie_dveb_core | 2020 µm² | the same run |
 | Area of magpie_hold_cap and magpie_emitter_cap | 1729.7 µm² (46.80 x 36.96 µm) and 3439.4 µm² (70.48 x 48.80 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt,faults`, 2026-12-22 |
 | Wiring capacitance of magpie_hold_cap and magpie_emitter_cap, extracted | 69.7 fF and 132.2 fF, of which 34.7 fF and 67.6 fF lie between TOP and BOT | the same run |
+| Area of magpie_switch_pair | 21647 µm² (264.24 x 81.92 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt`, 2026-12-22 |
+| Extracted wiring capacitance of the switch pair, switches included | 115.90 fF on E1 and on E2, 99.74 fF on VH1 and on VH2 (equal to 0.01 fF), 3.46 fF between E and VH of each half | the same run, Cw elements of the extracted netlist summed by net |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
