@@ -344,7 +344,7 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
 
     // CAPACITOR DROPS
     // Each drop leaves its top plate terminal straight down to its track, as near its own riser as the
-    // other net's columns allow.
+    // other nets' columns allow.
     let mut verticals: Vec<(String, Rect)> = risers.iter().map(|riser| (riser.net.clone(), riser.column)).collect();
     let mut drops: Vec<(String, Rect)> = Vec::new();
     for (port, capacitor, outline) in [("E", &emitter_cap, emitter_outline), ("VH", &hold_cap, hold_outline)] {
