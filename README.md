@@ -127,7 +127,7 @@ From the bottom up, the cell contains:
 
 Each port of a switch is found by its label. A via stack at the port carries it to a met4 column that rises straight to its track. The generator takes the leftmost column along the port's metal that keeps clear of the switch's own met3, met4 and capacitor plates and of the columns already taken, and stops with an error if there is none. The via2 lands on the switch's 0.32 µm met2 track with 85 nm of met2 along the track (via2.5) and 60 nm across it, which via2.4 allows down to 40 nm. Each capacitor's top plate terminal drops on met4 straight to its track, as near its switch's column as the other nets allow. The bottom plates are joined by a met4 bus over each bottom plate terminal, kept 0.3 µm from the capacitor's own met4. The two buses of a half meet in the gap between the capacitors, and a column on the centre line takes them down to the VSS tracks.
 
-Each hold track runs between two VSS tracks out to the cell's edge. In trial extractions, VH beside E coupled 16 fF across the open switch, and VH under the emitter capacitor's terminal 6 fF. With the shields, the pair's wiring adds about 1.5 fF between E1 and VH1 to the 2.0 fF that the switch has inside.
+Each hold track runs between two VSS tracks out to the cell's edge. In trial extractions, VH beside E coupled 16 fF across the open switch, and VH under the emitter capacitor's terminal 6 fF. With the shields, the pair's wiring adds about 1.5 fF between E1 and VH1 to the 2.1 fF that the switch has inside.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -246,7 +246,7 @@ a 1 µA reference.
 | Area of magpie_hold_cap and magpie_emitter_cap | 1729.7 µm² (46.80 x 36.96 µm) and 3439.4 µm² (70.48 x 48.80 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt,faults`, 2026-12-22 |
 | Wiring capacitance of magpie_hold_cap and magpie_emitter_cap, extracted | 69.7 fF and 132.2 fF, of which 34.7 fF and 67.6 fF lie between TOP and BOT | the same run |
 | Area of magpie_switch_pair | 21647 µm² (264.24 x 81.92 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt`, 2026-12-22 |
-| Extracted wiring capacitance of the switch pair, switches included | 115.90 fF on E1 and on E2, 99.74 fF on VH1 and on VH2 (equal to 0.01 fF), 3.46 fF between E and VH of each half | the same run, Cw elements of the extracted netlist summed by net |
+| Extracted wiring capacitance of the switch pair, switches included | 116.11 fF on E1 and on E2, 99.96 fF on VH1 and on VH2 (equal to 0.01 fF), 3.61 fF between E and VH of each half | the same run, Cw elements of the extracted netlist summed by net |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
