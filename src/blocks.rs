@@ -1,6 +1,6 @@
 use crate::description::{Capacitor, Sized};
 use crate::layout::geometry::Library;
-use crate::layout::{array, bias, boot, core};
+use crate::layout::{array, bias, boot, core, pair};
 use crate::netlist;
 
 /// Everything that `magpie views` writes for one cell.
@@ -27,6 +27,10 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         ground: vec![],
         power: vec![],
     };
+    let hold = capacitor(&sized.hold_cap);
+    let emitter = capacitor(&sized.emitter_cap);
+    let boot_library = boot::draw(&sized.boot);
+    let pair = switch_pair(sized, &boot_library, &hold.library, &emitter.library, source);
     vec![
         CellViews {
             name: array.cell.clone(),
@@ -49,14 +53,57 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             ground: vec!["VSS"],
             power: vec!["VDD"],
         },
-        capacitor(&sized.hold_cap),
-        capacitor(&sized.emitter_cap),
+        hold,
+        emitter,
         CellViews {
             name: sized.boot.cell.clone(),
-            library: boot::draw(&sized.boot),
+            library: boot_library,
             spice: netlist::boot_switch(&sized.boot).to_spice(source),
             ground: vec!["VSS"],
             power: vec!["VDD"],
         },
+        pair,
     ]
+}
+
+pub fn switch_pair(sized: &Sized, boot: &Library, hold: &Library, emitter: &Library, source: &str) -> CellViews {
+    CellViews {
+        name: sized.pair.cell.clone(),
+        library: pair::draw(&sized.pair, boot, hold, emitter),
+        spice: netlist::switch_pair(&sized.pair, &sized.boot, &sized.hold_cap, &sized.emitter_cap).to_spice(source),
+        ground: vec!["VSS"],
+        power: vec!["VDD"],
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::description::tests_support::sized;
+    use crate::layout::pair::tests::stand_in;
+
+    #[test]
+    fn switch_pair_labels_every_port_of_its_netlist() {
+        let sized = sized();
+        let capacitor = |cell: &Capacitor| Library { cells: vec![cell.array().draw(&cell.cell).cell] };
+        let views = switch_pair(&sized, &stand_in(28000), &capacitor(&sized.hold_cap), &capacitor(&sized.emitter_cap), "frontend.sized.toml");
+        let header = views.spice.lines().find(|line| line.starts_with(".subckt")).unwrap();
+        let mut ports: Vec<&str> = header.split_whitespace().skip(2).collect();
+        let mut labels: Vec<&str> = views.library.top().labels.iter().map(|label| label.text.as_str()).collect();
+        ports.sort();
+        labels.sort();
+        labels.dedup();
+        assert_eq!(ports, labels);
+        assert_eq!(views.library.top().name, "magpie_switch_pair");
+        assert!(views.spice.contains("Xboot2 E2 VH2 CLK VDD VSS magpie_boot_switch"));
+    }
+
+    #[test]
+    fn frontend_draws_the_pair_after_its_parts() {
+        let names: Vec<String> = frontend(&sized(), "frontend.sized.toml").into_iter().map(|views| views.name).collect();
+        let at = |cell: &str| names.iter().position(|name| name == cell).unwrap();
+        for part in ["magpie_hold_cap", "magpie_emitter_cap", "magpie_boot_switch"] {
+            assert!(at(part) < at("magpie_switch_pair"), "{part}");
+        }
+    }
 }

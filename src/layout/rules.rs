@@ -84,7 +84,8 @@ pub const MET2_SPACE: i64 = 140; // m2.2
 // VIA 2
 pub const VIA2_SIZE: i64 = 200; // via2.1a
 pub const VIA2_SPACE: i64 = 200; // via2.2
-pub const MET2_ENCLOSE_VIA2: i64 = 85; // via2.4a, applied on every side
+pub const MET2_ENCLOSE_VIA2: i64 = 85; // via2.5, applied on every side
+pub const MET2_ENCLOSE_VIA2_ACROSS: i64 = 40; // via2.4, when two opposite sides keep the via2.5 85 nm
 pub const MET3_ENCLOSE_VIA2: i64 = 65; // m3.4
 
 // METAL 3
@@ -102,6 +103,7 @@ pub const MET3_MIN_AREA: i64 = 240_000; // m3.6, in nm2
 // METAL 4
 pub const MET4_WIDTH: i64 = 300; // m4.1
 pub const MET4_SPACE: i64 = 300; // m4.2
+pub const MET4_WIDE_SPACE: i64 = 400; // m4.5ab, met4 over 3 um wide
 
 // MIM CAPACITOR
 pub const CAPM_WIDTH: i64 = 1000; // capm.1
@@ -139,7 +141,7 @@ mod tests {
             HV_GATE_LENGTH, HVNTM_WIDTH, HVNTM_ENCLOSE_NDIFF, GATE_WIDTH, NDIFF_SPACE_NWELL, HV_NDIFF_SPACE_PTAP,
             MET3_WIDE_SPACE, VIA3_SIZE, VIA3_SPACE, MET4_ENCLOSE_VIA3, MET4_WIDTH, MET4_SPACE,
             CAPM_WIDTH, CAPM_SPACE, CAPM_BOTTOM_PLATE_SPACE, MET3_ENCLOSE_CAPM, CAPM_ENCLOSE_VIA3, CAPM_SPACE_VIA3,
-            CAPM_SPACE_MET3, MET3_ENCLOSE_VIA3, MET3_MIN_AREA,
+            CAPM_SPACE_MET3, MET2_ENCLOSE_VIA2_ACROSS, MET3_ENCLOSE_VIA3, MET4_WIDE_SPACE, MET3_MIN_AREA,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }
