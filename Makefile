@@ -8,7 +8,7 @@ DESIGNS := frontend
 GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
-	mismatch-study
+	mismatch-study pair-study
 
 all: views signoff
 
@@ -76,3 +76,9 @@ bench-tests: views
 # compare reads the figures of the signoff run, so it comes last
 test: gmid cargo-test guard-rings guard-ring-tests bench-tests signoff
 	$(MAKE) compare
+
+# Not part of CI: the switch pair after extraction at every corner, temperature and supply, for
+# doc/boot_switch.rst.
+pair-study: views
+	signoff sim signoff/magpie.toml pair_track -j 5 --corner tt,ss,ff --at temp=0,27,100 --at vdd=2.5,3.3,3.6 \
+		--out build/pair_study | tee build/pair_study.txt

@@ -1,7 +1,8 @@
 * pair_track: sampled dVEB of two boot switches against its DC value
 * The kit PNPs at 8 uA and 1 uA drive the pair. CLK starts in track, so the operating point holds both
 * switches on and gives the DC emitters; the sample of the second track, taken at 11 us, is measured
-* and then held until the next rising edge at 19 us.
+* once the turn-off sequence has settled, 200 ns after the edge, and then held until the next rising
+* edge at 19 us. The droop over that window is scaled to the full 8 us of hold.
 
 .param vdd=3.3
 
@@ -34,16 +35,17 @@ let sampled = v(vh1) - v(vh2)
 let emitters = v(e1) - v(e2)
 meas tran dc find emitters at=0
 meas tran held find sampled at=11.2u
-meas tran first_start find v(vh1) at=11.05u
+meas tran first_start find v(vh1) at=11.2u
 meas tran first_end find v(vh1) at=18.995u
-meas tran second_start find v(vh2) at=11.05u
+meas tran second_start find v(vh2) at=11.2u
 meas tran second_end find v(vh2) at=18.995u
 
 let dc_dveb_mv = 1000 * dc
 let dveb_error_signed_mv = 1000 * (held - dc)
 let dveb_error_mv = abs(dveb_error_signed_mv)
-let droop_mv = 1000 * abs(first_end - first_start)
-let second_droop = 1000 * abs(second_end - second_start)
+let scale = 8u / (18.995u - 11.2u)
+let droop_mv = 1000 * scale * abs(first_end - first_start)
+let second_droop = 1000 * scale * abs(second_end - second_start)
 if second_droop > droop_mv
   let droop_mv = second_droop
 end

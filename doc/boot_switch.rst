@@ -121,3 +121,74 @@ sharing.
 
 Sampled error
 -------------
+
+The sampled error is measured on ``magpie_switch_pair`` by benches/pair_track.sp: the kit PNPs at
+8 µA and 1 µA drive the two switches, and the held ΔVEB 200 ns after the falling edge is compared with
+ΔVEB at the operating point, where both switches are on and no charge moves. All runs use
+reltol = 1e-5 and a maximum step of 0.5 ns. Halving the step moved the figure by less than 0.015 mV
+on the review deck and on the pair's schematic (``Convergence`` in tests/benches/test_pair_track.py).
+
+At turn-off the switch puts about 8 mV of charge and gate feed-through on each hold node. The two
+errors cancel in ΔVEB only as far as the two switches see equal terminals at the sampling instant.
+What is left comes mostly from the difference of the two gate swings, which start from gates that
+sit one ΔVEB apart, through the switch's overlap capacitance. It scales with the switch width and
+falls with the hold capacitance.
+
+Design choices
+~~~~~~~~~~~~~~
+
+``python3 studies/boot_order.py`` (2026-12-22) runs the pair's schematic from ``make views`` with
+the boot switch or the pair changed one thing at a time, at four points. Signed error in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt, 27 °C, 2.5 V
+     - ss, 100 °C, 2.5 V
+     - ff, 100 °C, 3.6 V
+     - ff, 0 °C, 3.6 V
+   * - As designed
+     - −0.044
+     - −0.050
+     - −0.034
+     - −0.042
+   * - CB leaves E with the gate (ME gated by G)
+     - +0.001
+     - +0.077
+     - +0.067
+     - −0.023
+   * - G pulled down as X rises, without the delay
+     - −0.044
+     - −0.050
+     - −0.037
+     - −0.043
+   * - MC gated by G instead of the level shifter
+     - −0.044
+     - −0.050
+     - −0.035
+     - −0.042
+   * - Hold capacitors of 12 plates (3.0 pF typical)
+     - −0.073
+     - −0.079
+     - −0.066
+     - −0.070
+   * - No emitter capacitors
+     - −0.206
+     - −0.246
+     - −0.677
+     - −0.628
+
+* The equal emitter capacitors carry the design. Without them the error passes the 0.15 mV row by up
+  to four times, as in DR-1.
+* Keeping CB on E until the gate is off lowers the worst point from 0.077 mV to 0.050 mV. With ME on
+  the gate, CB leaves E during the gate's fall and the emitter moves while the switch still conducts.
+* The delay between X and the gate's pull-down makes no difference here, because X rises from VDD
+  and takes no charge from CT. An earlier version of the circuit drove X from CT through a second
+  level shifter. That charge, drawn through CB from the emitters a few nanoseconds before the
+  sampling instant, showed up as sampled error in our first schematic runs, whose decks are not kept.
+* Gating MC by G, as in the classic bootstrap, gives the same error. The level shifter on Y is
+  therefore not needed for the sampled error, and removing it would also take the Y net's 13 fF off
+  the boost. We have not made that change.
+* The hold capacitor is 4 pF (5 x 4 plates) rather than the plan's 2.5 pF, which takes the worst point
+  from 0.079 mV to 0.050 mV on the schematic. Bottom-plate sampling was not needed.

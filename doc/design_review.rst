@@ -22,16 +22,22 @@ that will carry its test.
      - Blocks a binding row
      - Equal emitter decoupling capacitors (about 5 pF), hold capacitors of about 2.5 pF, and a
        turn-off order in which the boost capacitor leaves the emitter after the gate is off.
-     - Not built yet. The boot switch part brings the review decks as self-test cases of the track
-       bench, and the whole front end runs the track bench at all 27 points.
+     - The review decks are cases of the pair bench's self-test (tests/benches/test_pair_track.py,
+       ``Review``): on the bare emitters with 1 pF the bench must read +3.5 to +6.8 mV at the four
+       review points, and with the equal emitter capacitors below 0.1 mV. The designed switch pair
+       runs at all 27 points after extraction in ``make pair-study`` (doc/boot_switch.rst), and the
+       row boot_pair_error holds its worst point in every signoff run. The track bench of the whole
+       front end comes with it.
    * - DR-2
      - The same deck read 3.8 mV at reltol 1e-3 and 5.0 mV converged, so the verdict depended on
        the simulator tolerance.
      - Blocks two binding rows
      - The configuration sets reltol=1e-5 in ``[spice] options`` (signoff/magpie.toml). Every
        transient that measures a sampled voltage sets its own maximum step.
-     - The reltol setting is in place now. The convergence case (halving the step moves the figure
-       by less than a tenth of the limit) comes with the first sampled bench, in the boot switch part.
+     - reltol=1e-5 is set for every run. benches/pair_track.sp holds its maximum step at 0.5 ns,
+       and its self-test has the convergence cases (``Convergence`` in
+       tests/benches/test_pair_track.py): halving the step to 0.25 ns must move the sampled error by
+       less than 0.015 mV, on the review deck and on the schematic of the designed pair.
    * - DR-3
      - A mismatch budget of σ = 0.62 °C against 0.667 °C fails a fixed set of 40 seeds about one
        run in three, and left out the PNP BF and the switch path.
@@ -145,14 +151,17 @@ command's fault, spec-table and sim code, and showed the four faults below.
      - For the DC core, the stretch row core_dveb records DC ΔVEB at 0, 27 and 100 °C and
        core_mismatch its sigma. ``magpie compare`` fails on a missing figure and on a garbled values
        file (tests/cli.rs, ``compare_without_a_figure_fails`` and
-       ``compare_with_a_garbled_values_file_fails``, and the unit tests in src/compare.rs). The rows
-       of the sampled front end come with it.
+       ``compare_with_a_garbled_values_file_fails``, and the unit tests in src/compare.rs). The boot
+       switch's Ron, the larger of its two emitters as the tool predicts it, is compared at the 27
+       points of the row boot_ron. The rows of the sampled front end come with it.
    * - DR-12
      - Faults aimed at binding rows re-run them at all their points on one core, about 21 minutes
        against 6 planned.
      - CI over 60 minutes
      - Such faults aim at rows of our own at one point with the specification's limits.
-     - Not built yet. The two faults that aim at rows come with the linearity bench and the whole
+     - ``boot_cap_shrunk`` aims at boot_ron_low_supply, a row of our own at one point (ss, 100 °C,
+       2.5 V) with the specification's 500 Ω, so its fault run costs one extracted boot_track run.
+       The two faults that aim at the front end's rows come with the linearity bench and the whole
        front end.
    * - DR-13
      - A doubled Ron model sizes the TG twice as wide, and the doubled prediction at the new width

@@ -115,8 +115,8 @@ fn nfet_switch_at_its_sized_boosted_point() {
     let built = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid");
     let tables = Tables::load(&built).expect("run make gmid first");
     let device = "sky130_fd_pr__nfet_g5v0d10v5";
-    let point = tables.mos(device, "tt", 27.0).unwrap().at(4.675, 0.5, 0.604, 2.426).unwrap();
-    let [_, _, gds_lin] = direct(device, false, 4.675, 0.5, 0.604, 2.426, "nfet-boosted");
+    let point = tables.mos(device, "tt", 27.0).unwrap().at(2.18, 0.5, 0.604, 2.399).unwrap();
+    let [_, _, gds_lin] = direct(device, false, 2.18, 0.5, 0.604, 2.399, "nfet-boosted");
     let error = gds_lin / point.gds_lin - 1.0;
     println!("Ron: table {:.2} ohm, ngspice {:.2} ohm, {:+.4} %", 1.0 / point.gds_lin, 1.0 / gds_lin, 100.0 * error);
     assert!(error.abs() <= 0.01, "{error}");
@@ -247,7 +247,9 @@ fn boot_switch_sizing_stops_at_the_first_width_and_plate_that_meet() {
     let limit = choice.ron_max_ohm / choice.ron_margin;
     assert!(worst(&sized.boot, |ron, _| ron) <= limit);
     let mut narrower = sized.boot.clone();
-    narrower.switch_finger_width_nm -= 25; // 50 nm over both fingers
+    let fingers = sized.boot.switch_fingers as i64;
+    assert_eq!(50 % fingers, 0, "50 nm does not split over {fingers} fingers");
+    narrower.switch_finger_width_nm -= 50 / fingers;
     assert!(worst(&narrower, |ron, _| ron) > limit, "a narrower switch still meets {limit} ohm");
 
     let least_vgs = |boot| -worst(boot, |_, vgs| -vgs);

@@ -51,14 +51,14 @@ class StandIns(BenchCase):
         self.assertLess(abs(found["dc_dveb_mv"] - 109.19), 0.05)
 
     def test_droop_of_the_second_node(self):
-        # 12.75 pA for 7.945 us on 1 pF is 0.1013 mV
+        # 12.75 pA for 8 us on 1 pF is 0.102 mV
         found, _ = self.measure(deck(case("pair_standin_leak.spice")))
-        self.assertClose(found["droop_mv"], 0.1013, relative=5e-3)
+        self.assertClose(found["droop_mv"], 0.102, relative=5e-3)
         self.assertGreater(found["droop_mv"], DROOP_LIMIT)
 
     def test_droop_of_the_first_node(self):
         found, _ = self.measure(deck(case("pair_standin_leak.spice").replace("ileak vh2 vss", "ileak vh1 vss")))
-        self.assertClose(found["droop_mv"], 0.1013, relative=5e-3)
+        self.assertClose(found["droop_mv"], 0.102, relative=5e-3)
 
 
 # DESIGN REVIEW DR-1

@@ -23,6 +23,8 @@ Other targets:
 | `make predict` | prints the tool's predictions at the committed sizes |
 | `make compare` | holds the predictions against the figures of the last signoff run (build/signoff/magpie/spec/values.csv) |
 | `make mismatch-study` | 300 mismatch samples of the DC core on its schematic, outside CI (doc/dveb_core.rst) |
+| `make pair-study` | the switch pair's bench after extraction at every corner, temperature and supply, outside CI (doc/boot_switch.rst) |
+| `python3 studies/boot_order.py` | the switch pair's schematic with the boot switch changed one thing at a time (doc/boot_switch.rst) |
 
 The tool itself:
 
@@ -109,12 +111,35 @@ The capacitance of one plate is the kit's ca·(W + dw)·(L + dw) (models_capacit
 
 | Cell | Target | Units of 11 x 11 µm | Low corner | Typical |
 |---|---|---|---|---|
-| magpie_hold_cap | 2.5 pF | 4 x 3 | 2.610 pF | 2.984 pF |
+| magpie_hold_cap | 4.0 pF | 5 x 4 | 4.351 pF | 4.973 pF |
 | magpie_emitter_cap | 5.0 pF | 6 x 4 | 5.221 pF | 5.967 pF |
+
+The hold target is 4 pF rather than the plan's 2.5 pF, because the sampled error of the switch pair
+falls with the hold capacitance (doc/boot_switch.rst).
 
 The netlist lists one kit device per plate (`XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11`), top plate first, as Magic extracts it. Magic gives w along x and l along y, so a unit's width is drawn along x. netgen merges the parallel plates and compares their area. Both cells are extracted with parasitics = "c", because Magic's resistance extraction is not run on cells without a MOS device.
 
 Note that Magic counts met4 over a plate as coupling to the bottom plate, about 0.1 fF/µm², which the plate itself shields in silicon. In a trial extraction, a met4 sheet over the whole array put 139 fF of such coupling between TOP and BOT of the hold capacitor, so the straps are kept narrow. The extracted hold capacitor now carries 35 fF between its terminals and the emitter capacitor 68 fF.
+
+## The boot switch
+
+`magpie_boot_switch` samples one emitter: an nfet_g5v0d10v5 switch whose gate is boosted by a
+cap_mim_m3_1 capacitor, the devices that move the capacitor, and its own clock logic, 49 thick-oxide
+transistors in all. The circuit, its phases and its sizing are described in doc/boot_switch.rst. The
+generator (src/layout/boot.rs) places every transistor in one row inside one p+ ring on VSS, the
+logic pfets in an n-well on VDD and the four pfets of the boost in an n-well on CT, each well with its
+own n+ ring. Each net runs on its own met2 track above the row, and the boost capacitor sits to the
+right of the ring.
+
+| Port | Layer | Description |
+|---|---|---|
+| E | met2 | input, the emitter |
+| VH | met2 | output, the hold node |
+| CLK | met2 | sample clock, high = track |
+| VDD, VSS | met2 | supply |
+
+G, CT, CB, X, Y, YB, PG, PB, PE, PY and PYB are labelled on their tracks for the benches, as text
+without pins.
 
 ## The switch pair
 
@@ -296,6 +321,42 @@ benches/core_dc.sp drives `magpie_dveb_core` from `{vdd}` and an ideal 1 µA sin
 | `dveb_degc` | ΔVEB divided by (k/q)·ln 64 = 0.358384 mV | °C |
 
 A run with an emitter outside 0.2 to 1.2 V or IREF not between the rails prints an error line and no figures, because a dead mirror would otherwise meet the supply-current row. The self-test runs it on stand-ins with hand-worked answers (13.0 µA, 25.1 µA just past the row, ΔVEB of both signs), on a dead mirror, an open reference and garbled decks, and once on the kit at tt.
+
+### Bench of the boot switch
+
+benches/boot_track.sp places two `magpie_boot_switch` instances on stiff copies (voltage-controlled
+sources) of the kit PNPs' emitters at 8 µA and 1 µA, with 4 pF on each hold node. CLK starts in
+track, holds 8 µs so that the boost capacitors charge, and tracks again from 9 µs. A 10 µA test
+current is drawn from each hold node from 10 µs, and Ron is the change of V(E) − V(VH) over it.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `ron1_ohm`, `ron2_ohm` | Ron of the switch on Q1's and on Q2's emitter | Ω |
+| `ron_ohm` | the larger of the two | Ω |
+| `gate_stress_v` | largest gate-to-terminal voltage over the run of every device whose nodes leave the rails, on both switches, and at least VDD | V |
+
+Every probed inner net enters the figures, so a switch without one of them leaves the figures unset
+and the run void. The self-test (tests/benches/test_boot_track.py) runs the bench on stand-in switches
+whose resistance and gate voltage rise or fall with the input, so that either switch is the larger,
+on a gate just past 5.0 V, and on a switch without a probed net.
+
+### Bench of the switch pair
+
+benches/pair_track.sp drives `magpie_switch_pair` from the kit PNPs at 8 µA (one unit) and 1 µA
+(eight units). CLK starts in track, so the operating point gives the DC emitters with both switches
+on. The sample of the second track is taken at 11 µs and read 200 ns later, after the turn-off
+sequence has settled at every corner. The maximum step is 0.5 ns throughout.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `dc_dveb_mv` | V(E1) − V(E2) at the operating point | mV |
+| `dveb_error_signed_mv` | V(VH1) − V(VH2) at 11.2 µs minus the DC value | mV |
+| `dveb_error_mv` | its magnitude | mV |
+| `droop_mv` | larger change of the two hold voltages from 11.2 µs to 18.995 µs, scaled to 8 µs | mV |
+
+The self-test (tests/benches/test_pair_track.py) runs stand-in pairs with ideal switches that sample
+one channel 0.151 mV high, in both orders, and that leak 12.75 pA from one hold node, in both orders.
+It also runs the two review decks of DR-1 at four points and the convergence cases of DR-2.
 
 ### Predictions
 
