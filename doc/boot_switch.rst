@@ -119,6 +119,61 @@ every temperature, at both emitters.
 The two steps repeat until neither moves, because the switch's gate capacitance enters the charge
 sharing.
 
+Layout
+------
+
+The generator (src/layout/boot.rs) draws one finger per transistor of the netlist in a single row
+inside one p+ ring on VSS. The logic pfets sit in an n-well on VDD and MT, MC, MYU and MYBU in an
+n-well on CT, each with its own n+ ring. Every net has one met2 track above the row and each terminal
+rises to it on met1. The boost capacitor, 2 x 2 plates of 11 µm, sits to the right of the ring, so
+the clock lines do not run under its bottom plate.
+
+Magic's extraction puts the diffusion and contact resistance of each source and drain into the
+finger's path, about 100 Ω on each side of a finger, nearly independent of its width. Two fingers of
+5 µm gave 98 Ω from E to VH with the channels shorted, and five fingers of 2.1 µm gave 41 Ω. The
+switch is therefore drawn as five fingers of 2.18 µm (``switch_finger_max_um = 2.5``), and the 41 Ω
+enters the sizing as ``route_ohm``. The extracted wiring puts 7 fF on G and 28.5 fF on CT, of which
+14 fF lies across the boost capacitor and 9.6 fF to VSS. These figures, with the 13 fF of the net Y,
+are the description's ``gate_parasitic_ff = 25`` and ``top_parasitic_ff = 10``.
+
+Results after extraction
+------------------------
+
+``signoff sim signoff/magpie.toml boot_track -j 3`` (2026-12-22), the 27 points of the
+specification on the RC-extracted cell, against ``magpie predict``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+   * - Ron, larger of the two emitters
+     - 439.2 Ω
+     - ss, 100 °C, 2.5 V
+     - 500 Ω
+   * - Least Ron
+     - 222.0 Ω
+     - ff, 0 °C, 3.6 V
+     -
+   * - Largest gate-to-terminal voltage
+     - 4.23 V
+     - ss, 0 °C, 3.6 V
+     - 5.0 V
+   * - Predicted Ron against the extracted one
+     - −5.0 to −6.7 %
+     - every point
+     - 10 %
+
+The prediction reads low at every point by about the same share, so what it misses is mostly the
+boost. At ss, 100 °C and 2.5 V the extracted gate sits 2.35 V above the emitter, while the charge
+sharing predicts 2.40 V.
+
+From power-up with CLK low, at ff, 100 °C and VDD ramped to 3.6 V in 10 µs, G stays below 32 mV and
+CT, X and YB reach VDD while CB and Y stay at VSS (``ngspice -b studies/boot_startup.sp`` on the
+schematic, 2026-12-22).
+
 Sampled error
 -------------
 
@@ -128,7 +183,7 @@ The sampled error is measured on ``magpie_switch_pair`` by benches/pair_track.sp
 reltol = 1e-5 and a maximum step of 0.5 ns. Halving the step moved the figure by less than 0.015 mV
 on the review deck and on the pair's schematic (``Convergence`` in tests/benches/test_pair_track.py).
 
-At turn-off the switch puts about 8 mV of charge and gate feed-through on each hold node. The two
+At turn-off the switch puts about 5 mV of charge and gate feed-through on each hold node. The two
 errors cancel in ΔVEB only as far as the two switches see equal terminals at the sampling instant.
 What is left comes mostly from the difference of the two gate swings, which start from gates that
 sit one ΔVEB apart, through the switch's overlap capacitance. It scales with the switch width and
@@ -149,39 +204,39 @@ the boot switch or the pair changed one thing at a time, at four points. Signed 
      - ff, 100 °C, 3.6 V
      - ff, 0 °C, 3.6 V
    * - As designed
-     - −0.044
-     - −0.050
-     - −0.034
-     - −0.042
+     - −0.048
+     - −0.055
+     - −0.040
+     - −0.046
    * - CB leaves E with the gate (ME gated by G)
-     - +0.001
-     - +0.077
-     - +0.067
-     - −0.023
+     - −0.003
+     - +0.071
+     - +0.060
+     - −0.027
    * - G pulled down as X rises, without the delay
-     - −0.044
-     - −0.050
-     - −0.037
-     - −0.043
-   * - MC gated by G instead of the level shifter
-     - −0.044
-     - −0.050
-     - −0.035
+     - −0.047
+     - −0.054
      - −0.042
+     - −0.047
+   * - MC gated by G instead of the level shifter
+     - −0.048
+     - −0.054
+     - −0.040
+     - −0.046
    * - Hold capacitors of 12 plates (3.0 pF typical)
-     - −0.073
      - −0.079
-     - −0.066
-     - −0.070
+     - −0.086
+     - −0.074
+     - −0.077
    * - No emitter capacitors
-     - −0.206
-     - −0.246
-     - −0.677
-     - −0.628
+     - −0.229
+     - −0.272
+     - −0.733
+     - −0.674
 
 * The equal emitter capacitors carry the design. Without them the error passes the 0.15 mV row by up
-  to four times, as in DR-1.
-* Keeping CB on E until the gate is off lowers the worst point from 0.077 mV to 0.050 mV. With ME on
+  to five times, as in DR-1.
+* Keeping CB on E until the gate is off lowers the worst point from 0.071 mV to 0.055 mV. With ME on
   the gate, CB leaves E during the gate's fall and the emitter moves while the switch still conducts.
 * The delay between X and the gate's pull-down makes no difference here, because X rises from VDD
   and takes no charge from CT. An earlier version of the circuit drove X from CT through a second
@@ -191,4 +246,4 @@ the boot switch or the pair changed one thing at a time, at four points. Signed 
   therefore not needed for the sampled error, and removing it would also take the Y net's 13 fF off
   the boost. We have not made that change.
 * The hold capacitor is 4 pF (5 x 4 plates) rather than the plan's 2.5 pF, which takes the worst point
-  from 0.079 mV to 0.050 mV on the schematic. Bottom-plate sampling was not needed.
+  from 0.086 mV to 0.055 mV on the schematic. Bottom-plate sampling was not needed.
