@@ -192,8 +192,9 @@ falls with the hold capacitance.
 Design choices
 ~~~~~~~~~~~~~~
 
-``python3 studies/boot_order.py`` (2026-12-22) runs the pair's schematic from ``make views`` with
-the boot switch or the pair changed one thing at a time, at four points. Signed error in mV:
+``python3 studies/boot_order.py`` (2026-12-22, at commit bf7a180, with hold capacitors of 5 x 4
+plates, 4.97 pF typical) runs the pair's schematic from ``make views`` with the boot switch or the
+pair changed one thing at a time, at four points. Signed error in mV:
 
 .. list-table::
    :header-rows: 1
@@ -245,5 +246,72 @@ the boot switch or the pair changed one thing at a time, at four points. Signed 
 * Gating MC by G, as in the classic bootstrap, gives the same error. The level shifter on Y is
   therefore not needed for the sampled error, and removing it would also take the Y net's 13 fF off
   the boost. We have not made that change.
-* The hold capacitor is 4 pF (5 x 4 plates) rather than the plan's 2.5 pF, which takes the worst point
-  from 0.086 mV to 0.055 mV on the schematic. Bottom-plate sampling was not needed.
+* Hold capacitors of 5 x 4 plates rather than the plan's 2.5 pF take the worst point of the
+  schematic from 0.086 mV (3 pF) to 0.055 mV. After extraction the pair reads about twice the
+  schematic's error, so the hold capacitors are now 6 x 4 plates (5.97 pF typical). Bottom-plate
+  sampling was not tried.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``make pair-study`` (2026-12-22, at commit 175fcb6) runs the extracted ``magpie_switch_pair`` at the
+27 points of the specification. Signed error of the held ΔVEB against its DC value, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - 2.5 V
+     - 3.3 V
+     - 3.6 V
+   * - tt, 0 °C
+     - −0.082
+     - −0.098
+     - −0.106
+   * - tt, 27 °C
+     - −0.090
+     - −0.105
+     - −0.112
+   * - tt, 100 °C
+     - −0.108
+     - −0.122
+     - −0.128
+   * - ss, 0 °C
+     - −0.083
+     - −0.098
+     - −0.106
+   * - ss, 27 °C
+     - −0.092
+     - −0.106
+     - −0.113
+   * - ss, 100 °C
+     - −0.115
+     - −0.127
+     - −0.132
+   * - ff, 0 °C
+     - −0.097
+     - −0.115
+     - −0.125
+   * - ff, 27 °C
+     - −0.105
+     - −0.122
+     - −0.130
+   * - ff, 100 °C
+     - −0.112
+     - −0.122
+     - −0.127
+
+Every point meets the 0.15 mV limit, with the worst at ss, 100 °C, 3.6 V (0.132 mV), so the margin
+is 12 %. The droop over the 8 µs hold is at most 0.016 mV (ss, 100 °C, 3.3 V) against 0.1 mV. The
+row boot_pair_error holds the worst point and boot_pair_droop the droop at ff, 100 °C, 3.6 V in every
+signoff run.
+
+The extracted error is about twice the schematic's and grows with the supply. The same study with
+hold capacitors of 5 x 4 plates (commit bf7a180) read 0.095 to 0.151 mV, one point past the limit,
+which is why the hold capacitors went to 6 x 4 plates. Going from 5 x 4 to 6 x 4 plates removed only
+12 % of the error rather than the 17 % that the capacitance alone would give, so part of what the
+extraction adds does not scale with the hold capacitor. The likely cause is the coupling between
+each switch's gate drops and its VH drops in the row layout, through which the two gates' swings,
+which differ by ΔVEB, reach the hold nodes. We have not confirmed it. A layout that shields G from VH,
+or a narrower switch with less route resistance, is the next step if the front end needs more
+margin.

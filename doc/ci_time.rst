@@ -27,13 +27,24 @@ empty ``HOME`` and so a fresh cargo registry.
        the CLI tests of compare, the 9 tests of the core's DC bench, and in signoff the mirror and the
        DC core (DRC, LVS, RC extraction, LEF, core_dc at 27 points and 40 mismatch seeds), then
        ``make compare``
+   * - 2026-12-22
+     - 175fcb6
+     - 28 min 14 s
+     - 2896 s user, 60 s system
+     - the same, and the boot switch and the switch pair: their cargo and table tests, the 7 tests of
+       boot_track and the 17 of pair_track (41 bench tests in 269 s, the DR-1 review decks and the two
+       convergence cases among them), DRC, LVS, extraction and LEF of seven cells, boot_track at 27
+       points after extraction, pair_track at two points (about 3.5 minutes each on one core), and five
+       planted faults (146 s, boot_cap_shrunk among them); spec took 995 s. ``make pair-study`` ran on
+       the other six cores (``taskset -c 2-7``) at the same time
 
 The command of the first run was::
 
     env HOME=/tmp/cihome1 CI=true RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
 That clone had no ``../shared`` beside it, so signoff's lock check printed N/A in that run. The
-second run was made in a clone beside ``../shared``, where the lock check passed, with::
+second and third runs were made in a clone beside ``../shared``, where the lock check passed, the
+third with a new empty ``HOME`` (/tmp/cihome2), with::
 
     env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp/cihome CI=true RUSTUP_HOME=/root/.rustup \
         PDK_ROOT=/opt/pdk bash -c 'time taskset -c 0,1 bash .ci/run'

@@ -55,7 +55,10 @@ that will carry its test.
      - Rows share runs of one track bench, transients of at most two periods started by ``.ic``,
        linearity at five temperatures in one process, one thread per run.
      - CI is timed under ``taskset -c 0,1`` by every part that adds a bench, in doc/ci_time.rst.
-       The array's own DC bench sweeps its five temperatures in one process.
+       The array's own DC bench sweeps its five temperatures in one process. With the boot switch
+       and the switch pair CI took 28 min 14 s (commit 175fcb6). An extracted pair run costs about
+       3.5 minutes on one core, so CI runs the pair at two points and its 27 points run outside CI
+       (``make pair-study``).
    * - DR-5
      - Two or three sampled values per noise run scatter by about 41 %, against a 20 % tolerance of
        the noise prediction.

@@ -111,15 +111,15 @@ The capacitance of one plate is the kit's ca·(W + dw)·(L + dw) (models_capacit
 
 | Cell | Target | Units of 11 x 11 µm | Low corner | Typical |
 |---|---|---|---|---|
-| magpie_hold_cap | 4.0 pF | 5 x 4 | 4.351 pF | 4.973 pF |
+| magpie_hold_cap | 5.0 pF | 6 x 4 | 5.221 pF | 5.967 pF |
 | magpie_emitter_cap | 5.0 pF | 6 x 4 | 5.221 pF | 5.967 pF |
 
-The hold target is 4 pF rather than the plan's 2.5 pF, because the sampled error of the switch pair
+The hold target is 5 pF rather than the plan's 2.5 pF, because the sampled error of the switch pair
 falls with the hold capacitance (doc/boot_switch.rst).
 
 The netlist lists one kit device per plate (`XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11`), top plate first, as Magic extracts it. Magic gives w along x and l along y, so a unit's width is drawn along x. netgen merges the parallel plates and compares their area. Both cells are extracted with parasitics = "c", because Magic's resistance extraction is not run on cells without a MOS device.
 
-Note that Magic counts met4 over a plate as coupling to the bottom plate, about 0.1 fF/µm², which the plate itself shields in silicon. In a trial extraction, a met4 sheet over the whole array put 139 fF of such coupling between TOP and BOT of the hold capacitor, so the straps are kept narrow. The extracted hold capacitor now carries 35 fF between its terminals and the emitter capacitor 68 fF.
+Note that Magic counts met4 over a plate as coupling to the bottom plate, about 0.1 fF/µm², which the plate itself shields in silicon. In a trial extraction, a met4 sheet over the whole array of the 4 x 3 hold capacitor then drawn put 139 fF of such coupling between TOP and BOT, so the straps are kept narrow. The extracted 6 x 4 capacitor carries 68 fF between its terminals.
 
 ## The boot switch
 
@@ -268,10 +268,15 @@ a 1 µA reference.
 | DC ΔVEB of the core, predicted against ngspice | −0.13 to −0.19 % at tt, ss and ff, 0, 27 and 100 °C (tolerance 0.5 %) | `make compare` after the same run |
 | Area of magpie_bias | 998.0 µm² | the same run |
 | Area of magpie_dveb_core | 2020 µm² | the same run |
-| Area of magpie_hold_cap and magpie_emitter_cap | 1729.7 µm² (46.80 x 36.96 µm) and 3439.4 µm² (70.48 x 48.80 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt,faults`, 2026-12-22 |
-| Wiring capacitance of magpie_hold_cap and magpie_emitter_cap, extracted | 69.7 fF and 132.2 fF, of which 34.7 fF and 67.6 fF lie between TOP and BOT | the same run |
-| Area of magpie_switch_pair | 21647 µm² (264.24 x 81.92 µm) | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt`, 2026-12-22 |
-| Extracted wiring capacitance of the switch pair, switches included | 116.11 fF on E1 and on E2, 99.96 fF on VH1 and on VH2 (equal to 0.01 fF), 3.61 fF between E and VH of each half | the same run, Cw elements of the extracted netlist summed by net |
+| Area of magpie_hold_cap and magpie_emitter_cap, both 6 x 4 plates | 3439.4 µm² (70.48 x 48.80 µm) each | `signoff run` in `.ci/run` at 175fcb6 |
+| Wiring capacitance of magpie_emitter_cap, extracted | 132.2 fF, of which 67.6 fF lies between TOP and BOT | `signoff run signoff/magpie.toml --only drc,lvs,pex,lef,rebuilt,faults`, 2026-12-22, before the hold capacitor took the same size |
+| Extracted wiring capacitance of the switch pair, switches included | 116.11 fF on E1 and on E2, 99.96 fF on VH1 and on VH2 (equal to 0.01 fF), 3.61 fF between E and VH of each half | layout of 700e15c, with two switch fingers of 4.675 µm and hold capacitors of 4 x 3 plates, Cw elements of the extracted netlist summed by net with a script that is not committed; not measured again since |
+| Ron of the boot switch after RC extraction, larger of the two emitters | 222.0 to 439.2 Ω over tt, ss, ff, 0 to 100 °C and 2.5 to 3.6 V, worst at ss, 100 °C, 2.5 V (limit 500 Ω) | `signoff run` in `.ci/run` at 175fcb6, row boot_ron |
+| Largest gate-to-terminal voltage in the boot switch | 4.23 V at ss, 0 °C, 3.6 V (rating 5.0 V) | the same run, row boot_gate_stress |
+| Ron predicted against the extracted boot switch | −5.0 to −6.7 % at all 27 points (tolerance 10 %) | `make compare` after the same run |
+| Sampled ΔVEB against DC, extracted switch pair | −0.082 to −0.132 mV over the 27 points, worst at ss, 100 °C, 3.6 V (limit 0.15 mV) | `make pair-study` at 175fcb6 |
+| Droop of the hold nodes over 8 µs, extracted switch pair | at most 0.016 mV (limit 0.1 mV) | the same run |
+| Area of magpie_boot_switch and magpie_switch_pair | 3015 µm² and 23586 µm² | `signoff run` in `.ci/run` at 175fcb6 |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
@@ -367,6 +372,7 @@ It also runs the two review decks of DR-1 at four points and the convergence cas
 | DC ΔVEB of the core at 0, 27 and 100 °C, each corner | core_dveb | 0.5 % |
 | ΔVEB swing over 0 to 100 °C, each corner | core_dveb | 1 % |
 | σ of DC ΔVEB at tt, 27 °C, 2.5 V | core_mismatch | 25 % (our own, 2.2 standard deviations of a 40-sample σ) |
+| Ron of the boot switch, larger of the two emitters, at every corner, temperature and supply | boot_ron | 10 % |
 
 ## Planted faults
 
@@ -376,6 +382,7 @@ It also runs the two review decks of DR-1 at four points and the convergence cas
 | pnp_four_units_lvs | the layout draws four Q2 units, the schematic keeps eight | lvs |
 | committed_view_edited | a hand edit of the committed netlist | rebuilt |
 | mim_spacing_cut | CAPM_SPACE cut from 0.84 to 0.7 µm, below capm.2a | drc (capm.2a) |
+| boot_cap_shrunk | the boost capacitor in the committed sized description cut from 2 x 2 plates of 11 µm to one plate of 6 µm | boot_ron_low_supply (ss, 100 °C, 2.5 V), Ron past 500 Ω |
 
 Every fault is rebuilt in signoff's copy with `make views`.
 
