@@ -20,7 +20,7 @@ plate).
      - Connects
      - Gate
      - On during
-   * - MS (fingers MS1, MS2)
+   * - MS (fingers MS1 to MS5)
      - E to VH
      - G
      - track, boosted
@@ -110,11 +110,12 @@ every temperature, at both emitters.
 * The boosted VGS follows charge sharing between the boost capacitor Cb, charged to VDD with its
   top-plate parasitic Ct, and the gate capacitance Cg, which faces the channel:
   VGS = (VDD (Cb + Ct) − VIN Ct) / (Cb + Ct + Cg), that is VDD·Cb/(Cb + Cg) when Ct = 0.
-  Cg is the switch fingers' gate capacitance from the gm/ID table at the boosted point plus the gate
-  net's own parasitic. The least boost capacitor that keeps VGS at 95 % of VDD at 2.5 V is chosen
+  Cg is the charge that the switch fingers' gates take from VGS = 0 to the boosted VGS, integrated
+  over the gm/ID table's gate capacitance and divided by that VGS, plus the gate net's own parasitic. The least boost capacitor that keeps VGS at 95 % of VDD at 2.5 V is chosen
   at the low MiM corner.
 * Ron = 1/gds at 10 mV across the switch, from the table at the boosted VGS and with the source
-  and body voltage at each emitter. The narrowest switch whose Ron stays under 500 Ω/1.2 is chosen.
+  and body voltage at each emitter, plus the layout's route resistance. The narrowest switch whose
+  Ron stays under 500 Ω/1.2 is chosen.
 
 The two steps repeat until neither moves, because the switch's gate capacitance enters the charge
 sharing.
@@ -130,11 +131,15 @@ the clock lines do not run under its bottom plate.
 
 Magic's extraction puts the diffusion and contact resistance of each source and drain into the
 finger's path, about 100 Ω on each side of a finger, nearly independent of its width. Two fingers of
-5 µm gave 98 Ω from E to VH with the channels shorted, and five fingers of 2.1 µm gave 41 Ω. The
+5 µm gave 98 Ω from E to VH with the channels shorted, and five fingers of 2.1 µm gave 41 Ω (an
+operating point of the extracted cell with its transistors removed and each channel replaced by a
+0 V source, from a script that is not committed). The
 switch is therefore drawn as five fingers of 2.18 µm (``switch_finger_max_um = 2.5``), and the 41 Ω
-enters the sizing as ``route_ohm``. The extracted wiring puts 7 fF on G and 28.5 fF on CT, of which
-14 fF lies across the boost capacitor and 9.6 fF to VSS. These figures, with the 13 fF of the net Y,
-are the description's ``gate_parasitic_ff = 25`` and ``top_parasitic_ff = 10``.
+enters the sizing as ``route_ohm``. The extraction of the two-finger layout put 7 fF of wiring on G
+and 28.5 fF on CT, of which 14 fF lies across the boost capacitor and 9.6 fF to VSS. These figures,
+with about 13 fF on the net Y (its wiring, MC's gate and MYD's drain), are the description's
+``gate_parasitic_ff = 25`` and ``top_parasitic_ff = 10``. They were not measured again on the
+five-finger layout, and the tool does not read them from the layout.
 
 Results after extraction
 ------------------------
