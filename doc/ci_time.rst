@@ -37,6 +37,12 @@ empty ``HOME`` and so a fresh cargo registry.
        points after extraction, pair_track at two points (about 3.5 minutes each on one core), and five
        planted faults (146 s, boot_cap_shrunk among them); spec took 995 s. ``make pair-study`` ran on
        the other six cores (``taskset -c 2-7``) at the same time
+   * - 2026-12-22
+     - c305221
+     - 26 min 44 s
+     - 2700 s user, 60 s system
+     - the same as at 175fcb6, with only the notes, the README and signoff/pending changed, and
+       nothing else running on the machine; spec took 898 s and the faults 164 s
 
 The command of the first run was::
 
@@ -44,7 +50,7 @@ The command of the first run was::
 
 That clone had no ``../shared`` beside it, so signoff's lock check printed N/A in that run. The
 second and third runs were made in a clone beside ``../shared``, where the lock check passed, the
-third with a new empty ``HOME`` (/tmp/cihome2), with::
+third and fourth each with a new empty ``HOME``, with::
 
     env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp/cihome CI=true RUSTUP_HOME=/root/.rustup \
         PDK_ROOT=/opt/pdk bash -c 'time taskset -c 0,1 bash .ci/run'
