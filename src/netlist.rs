@@ -95,31 +95,37 @@ pub fn bias(bias: &Bias) -> Subcircuit {
     }
 }
 
+/// An instance of a cell of our own, without parameters.
+fn instance(name: &str, nets: &[&str], cell: &str) -> Instance {
+    Instance {
+        name: name.into(),
+        nets: nets.iter().map(|net| net.to_string()).collect(),
+        subcircuit: cell.into(),
+        parameters: Vec::new(),
+    }
+}
+
+/// One kit MiM device per unit plate, named prefix1, prefix2 and on, top plate first.
+fn mim_units(prefix: &str, plates: [&str; 2], width_nm: i64, length_nm: i64, units: u32) -> Vec<Instance> {
+    (1..=units)
+        .map(|index| Instance {
+            name: format!("{prefix}{index}"),
+            nets: plates.iter().map(|net| net.to_string()).collect(),
+            subcircuit: MIM_DEVICE.into(),
+            parameters: vec![("w".into(), micrometres(width_nm)), ("l".into(), micrometres(length_nm))],
+        })
+        .collect()
+}
+
 /// One kit device per unit plate, top plate first as Magic extracts it, with W and L in um.
 pub fn capacitor(capacitor: &Capacitor) -> Subcircuit {
     let units = capacitor.columns * capacitor.rows;
-    let instances = (1..=units)
-        .map(|index| Instance {
-            name: format!("C{index}"),
-            nets: vec![TOP.into(), BOTTOM.into()],
-            subcircuit: MIM_DEVICE.into(),
-            parameters: vec![
-                ("w".into(), micrometres(capacitor.unit_width_nm)),
-                ("l".into(), micrometres(capacitor.unit_length_nm)),
-            ],
-        })
-        .collect();
+    let instances = mim_units("C", [TOP, BOTTOM], capacitor.unit_width_nm, capacitor.unit_length_nm, units);
     Subcircuit { name: capacitor.cell.clone(), ports: vec![TOP.into(), BOTTOM.into()], instances }
 }
 
 /// The array and the mirror, each from its own cell, with the mirror's outputs on the emitters.
 pub fn dveb_core(core: &Core, array: &PnpArray, bias: &Bias) -> Subcircuit {
-    let instance = |name: &str, nets: &[&str], cell: &str| Instance {
-        name: name.into(),
-        nets: nets.iter().map(|net| net.to_string()).collect(),
-        subcircuit: cell.into(),
-        parameters: Vec::new(),
-    };
     Subcircuit {
         name: core.cell.clone(),
         ports: ["VDD", "VSS", "IREF", "E1", "E2"].iter().map(|port| port.to_string()).collect(),
@@ -219,14 +225,7 @@ pub fn boot_switch(boot: &Boot) -> Subcircuit {
 
     let mut instances = devices.instances;
     let cap = boot.boost_cap;
-    for index in 1..=cap.columns * cap.rows {
-        instances.push(Instance {
-            name: format!("CB{index}"),
-            nets: vec!["CT".into(), "CB".into()],
-            subcircuit: MIM_DEVICE.into(),
-            parameters: vec![("w".into(), micrometres(cap.unit_width_nm)), ("l".into(), micrometres(cap.unit_length_nm))],
-        });
-    }
+    instances.extend(mim_units("CB", ["CT", "CB"], cap.unit_width_nm, cap.unit_length_nm, cap.columns * cap.rows));
     Subcircuit {
         name: boot.cell.clone(),
         ports: ["E", "VH", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
@@ -236,12 +235,6 @@ pub fn boot_switch(boot: &Boot) -> Subcircuit {
 
 /// Two boot switches onto their hold capacitors, with the equal emitter capacitors.
 pub fn switch_pair(pair: &Pair, boot: &Boot, hold: &Capacitor, emitter: &Capacitor) -> Subcircuit {
-    let instance = |name: &str, nets: &[&str], cell: &str| Instance {
-        name: name.into(),
-        nets: nets.iter().map(|net| net.to_string()).collect(),
-        subcircuit: cell.into(),
-        parameters: Vec::new(),
-    };
     Subcircuit {
         name: pair.cell.clone(),
         ports: ["E1", "E2", "VH1", "VH2", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),

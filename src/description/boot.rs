@@ -125,6 +125,16 @@ fn check_finger(name: &str, width: i64, length: i64) -> Result<(), DescriptionEr
     Ok(())
 }
 
+/// The layout's parasitics and route resistance, each zero or positive.
+fn check_layout_figures(gate_parasitic_ff: f64, top_parasitic_ff: f64, route_ohm: f64) -> Result<(), DescriptionError> {
+    for (name, value) in [("gate_parasitic_ff", gate_parasitic_ff), ("top_parasitic_ff", top_parasitic_ff), ("route_ohm", route_ohm)] {
+        if !(value.is_finite() && value >= 0.0) {
+            return fail(format!("{name} must be zero or positive, found {value}"));
+        }
+    }
+    Ok(())
+}
+
 impl BootChoice {
     pub fn validate(&self) -> Result<(), DescriptionError> {
         check_name("boot switch cell", &self.cell)?;
@@ -138,15 +148,7 @@ impl BootChoice {
         grid_nm("switch_length_um", self.switch_length_um)?;
         grid_nm("switch_finger_max_um", self.switch_finger_max_um)?;
         grid_nm("boost_unit_um", self.boost_unit_um)?;
-        for (name, value) in [
-            ("gate_parasitic_ff", self.gate_parasitic_ff),
-            ("top_parasitic_ff", self.top_parasitic_ff),
-            ("route_ohm", self.route_ohm),
-        ] {
-            if !(value.is_finite() && value >= 0.0) {
-                return fail(format!("{name} must be zero or positive, found {value}"));
-            }
-        }
+        check_layout_figures(self.gate_parasitic_ff, self.top_parasitic_ff, self.route_ohm)?;
         grid_nm("ring_gap_um", self.ring_gap_um)?;
         grid_nm("ring_width_um", self.ring_width_um)?;
         for (name, device) in self.devices.named() {
@@ -171,15 +173,7 @@ impl Boot {
         for (name, device) in self.devices.named() {
             check_finger(name, device.width_nm, device.length_nm)?;
         }
-        for (name, value) in [
-            ("gate_parasitic_ff", self.gate_parasitic_ff),
-            ("top_parasitic_ff", self.top_parasitic_ff),
-            ("route_ohm", self.route_ohm),
-        ] {
-            if !(value.is_finite() && value >= 0.0) {
-                return fail(format!("{name} must be zero or positive, found {value}"));
-            }
-        }
+        check_layout_figures(self.gate_parasitic_ff, self.top_parasitic_ff, self.route_ohm)?;
         let cap = &self.boost_cap;
         lengths_on_grid(&[("boost unit width", cap.unit_width_nm), ("boost unit length", cap.unit_length_nm)])?;
         if cap.columns == 0 || cap.rows == 0 {
