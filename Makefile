@@ -71,7 +71,7 @@ guard-ring-tests: views
 
 bench-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
-		tests.benches.test_boot_track tests.benches.test_pair_track
+		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track
 
 # compare reads the figures of the signoff run, so it comes last
 test: gmid cargo-test guard-rings guard-ring-tests bench-tests signoff

@@ -363,6 +363,39 @@ The self-test (tests/benches/test_pair_track.py) runs stand-in pairs with ideal 
 one channel 0.151 mV high, in both orders, and that leak 12.75 pA from one hold node, in both orders.
 It also runs the two review decks of DR-1 at four points and the convergence cases of DR-2.
 
+### Track bench of the front end
+
+benches/track.sp drives `magpie_frontend` from `{vdd}`, an ideal 1 µA sink on IREF and a clock
+that tracks for 2 µs in every 10 µs with 5 ns edges. The run starts in hold, so the operating point
+gives the DC emitters with both switches off, and the hold nodes are started at 0.65 V by `.ic`. The
+first track (0.1 to 2.1 µs) resets them and carries the Ron test, and the second (10.1 to 12.1 µs) is
+sampled. The transient ends at 12.4 µs with a maximum step of 10 ns.
+
+Ron is measured with a 10 µA source from each inner emitter net (`xdut.e1`, `xdut.e2`) to its own
+hold node, between 1.2 and 1.6 µs. The current returns through the switch alone, so the emitter bias
+does not move, and Ron is the change of V(VH) − V(E) across it.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `dc_dveb_mv` | V(E1) − V(E2) at the operating point | mV |
+| `dveb_mv` | V(VH1) − V(VH2) 200 ns after the second track | mV |
+| `dveb_error_signed_mv`, `dveb_error_mv` | sampled minus DC ΔVEB, and its magnitude | mV |
+| `dveb_degc` | sampled ΔVEB divided by 0.358384 mV | °C |
+| `ron1_ohm`, `ron2_ohm`, `ron_ohm` | Ron of each switch, and the larger | Ω |
+| `ron_gate1_v`, `ron_emitter1_v`, `ron_hold1_v` (and 2) | gate, emitter and hold voltage at the Ron reading | V |
+| `droop_mv` | larger change of the two hold voltages from 2.3 to 10.095 µs, scaled to 8 µs | mV |
+| `idd_ua` | supply current averaged from 2.1 to 12.1 µs, reference branch included | µA |
+| `gate_stress_v` | largest gate-to-terminal voltage of the switch devices on both switches, at least VDD | V |
+| `turnoff_margin_ns` | time from G below 0.2 V to PE falling through VDD/2 at the end of the second track, smaller of the two | ns |
+| `pass` | 1 where every row of this bench is met (margin at least 0.5 ns) | |
+
+A run with an emitter outside 0.2 to 1.2 V, IREF outside the rails, a probed net missing or a failed
+measure prints an error line and no figures. The self-test (tests/benches/test_track.py) runs a
+stand-in front end of ideal parts whose figures are set by parameters, with each figure taken from
+either switch, just past and just inside each limit, and on void and garbled decks. It also runs the
+DR-1 review decks as front ends at four points, the convergence case on the review deck and on the
+schematic, and holds Ron on the schematic against a direct operating point of the switch fingers.
+
 ### Predictions
 
 `magpie compare` predicts at the sizes of the committed sized description, never sizing afresh, and holds each figure against the row that records it. A figure outside its tolerance must stand on signoff/pending as a `predict:` row. The command exits with status 2 on an unlisted miss, on a listed row that agrees again and on a missing or garbled figure.
