@@ -5,7 +5,7 @@ GMID := build/gmid
 DESIGNS := frontend
 # Cells that hold transistors or PNPs. The MiM capacitor cells are left out because they hold no
 # device that needs a guard ring, and the check refuses a cell in which it finds none.
-GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair
+GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair magpie_frontend
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
 	mismatch-study pair-study

@@ -27,8 +27,8 @@ e2 e2 0 q2 0 1
 
 * SWITCHES
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 8u 10u)
-xdut1 e1 vh1 clk vdd vss magpie_boot_switch
-xdut2 e2 vh2 clk vdd vss magpie_boot_switch
+xdut1 e1 vh1 g1 clk vdd vss magpie_boot_switch
+xdut2 e2 vh2 g2 clk vdd vss magpie_boot_switch
 ch1 vh1 0 4p
 ch2 vh2 0 4p
 
@@ -59,19 +59,19 @@ end
 * Every gate-to-terminal pair of the devices whose nodes leave the 0 to VDD range, on both switches.
 * The clock logic stays within the supply, which is the floor of the figure.
 let worst = vdd
-let stress = vecmax(abs(v(xdut1.g) - v(e1)))
+let stress = vecmax(abs(v(g1) - v(e1)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut1.g) - v(vh1)))
+let stress = vecmax(abs(v(g1) - v(vh1)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut1.g) - v(vss)))
+let stress = vecmax(abs(v(g1) - v(vss)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut1.x) - v(xdut1.g)))
+let stress = vecmax(abs(v(xdut1.x) - v(g1)))
 if stress > worst
   let worst = stress
 end
@@ -103,7 +103,7 @@ let stress = vecmax(abs(v(xdut1.pyb) - v(xdut1.yb)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut1.pg) - v(xdut1.g)))
+let stress = vecmax(abs(v(xdut1.pg) - v(g1)))
 if stress > worst
   let worst = stress
 end
@@ -119,19 +119,19 @@ let stress = vecmax(abs(v(xdut1.pb) - v(xdut1.cb)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut2.g) - v(e2)))
+let stress = vecmax(abs(v(g2) - v(e2)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut2.g) - v(vh2)))
+let stress = vecmax(abs(v(g2) - v(vh2)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut2.g) - v(vss)))
+let stress = vecmax(abs(v(g2) - v(vss)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut2.x) - v(xdut2.g)))
+let stress = vecmax(abs(v(xdut2.x) - v(g2)))
 if stress > worst
   let worst = stress
 end
@@ -163,7 +163,7 @@ let stress = vecmax(abs(v(xdut2.pyb) - v(xdut2.yb)))
 if stress > worst
   let worst = stress
 end
-let stress = vecmax(abs(v(xdut2.pg) - v(xdut2.g)))
+let stress = vecmax(abs(v(xdut2.pg) - v(g2)))
 if stress > worst
   let worst = stress
 end
@@ -181,7 +181,7 @@ if stress > worst
 end
 * FIGURES
 * Every probed net enters the figures, so a net missing from the switch leaves them unset and the run void.
-let probes = vecmax(v(xdut1.g)) + vecmax(v(xdut1.ct)) + vecmax(v(xdut1.cb)) + vecmax(v(xdut1.x)) + vecmax(v(xdut1.y)) + vecmax(v(xdut1.yb)) + vecmax(v(xdut1.py)) + vecmax(v(xdut1.pyb)) + vecmax(v(xdut1.pg)) + vecmax(v(xdut1.pe)) + vecmax(v(xdut1.pb)) + vecmax(v(xdut2.g)) + vecmax(v(xdut2.ct)) + vecmax(v(xdut2.cb)) + vecmax(v(xdut2.x)) + vecmax(v(xdut2.y)) + vecmax(v(xdut2.yb)) + vecmax(v(xdut2.py)) + vecmax(v(xdut2.pyb)) + vecmax(v(xdut2.pg)) + vecmax(v(xdut2.pe)) + vecmax(v(xdut2.pb))
+let probes = vecmax(v(g1)) + vecmax(v(xdut1.ct)) + vecmax(v(xdut1.cb)) + vecmax(v(xdut1.x)) + vecmax(v(xdut1.y)) + vecmax(v(xdut1.yb)) + vecmax(v(xdut1.py)) + vecmax(v(xdut1.pyb)) + vecmax(v(xdut1.pg)) + vecmax(v(xdut1.pe)) + vecmax(v(xdut1.pb)) + vecmax(v(g2)) + vecmax(v(xdut2.ct)) + vecmax(v(xdut2.cb)) + vecmax(v(xdut2.x)) + vecmax(v(xdut2.y)) + vecmax(v(xdut2.yb)) + vecmax(v(xdut2.py)) + vecmax(v(xdut2.pyb)) + vecmax(v(xdut2.pg)) + vecmax(v(xdut2.pe)) + vecmax(v(xdut2.pb))
 let ron1_ohm = first + 0 * probes
 let ron2_ohm = second + 0 * probes
 let ron_ohm = larger + 0 * probes

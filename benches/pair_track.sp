@@ -23,7 +23,7 @@ xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PAIR
 vclk clk 0 pulse({vdd} 0 1u 5n 5n 8u 10u)
-xdut e1 e2 vh1 vh2 clk vdd vss magpie_switch_pair
+xdut e1 e2 vh1 vh2 g1 g2 clk vdd vss magpie_switch_pair
 
 .control
 set num_threads=1

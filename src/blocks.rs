@@ -1,6 +1,6 @@
 use crate::description::{Capacitor, Sized};
 use crate::layout::geometry::Library;
-use crate::layout::{array, bias, boot, core, pair};
+use crate::layout::{array, bias, boot, core, frontend as top_cell, pair};
 use crate::netlist;
 
 /// Everything that `magpie views` writes for one cell.
@@ -31,6 +31,13 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
     let emitter = capacitor(&sized.emitter_cap);
     let boot_library = boot::draw(&sized.boot);
     let pair = switch_pair(sized, &boot_library, &hold.library, &emitter.library, source);
+    let whole = CellViews {
+        name: sized.block.name.clone(),
+        library: top_cell::draw(&sized.block.name, &sized.frontend, &array.cell, &core_library, &pair.library),
+        spice: netlist::frontend(&sized.block.name, dveb, &sized.pair).to_spice(source),
+        ground: vec!["VSS"],
+        power: vec!["VDD"],
+    };
     vec![
         CellViews {
             name: array.cell.clone(),
@@ -63,6 +70,7 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             power: vec!["VDD"],
         },
         pair,
+        whole,
     ]
 }
 
@@ -95,7 +103,7 @@ mod tests {
         labels.dedup();
         assert_eq!(ports, labels);
         assert_eq!(views.library.top().name, "magpie_switch_pair");
-        assert!(views.spice.contains("Xboot2 E2 VH2 CLK VDD VSS magpie_boot_switch"));
+        assert!(views.spice.contains("Xboot2 E2 VH2 G2 CLK VDD VSS magpie_boot_switch"));
     }
 
     #[test]

@@ -228,7 +228,7 @@ pub fn boot_switch(boot: &Boot) -> Subcircuit {
     instances.extend(mim_units("CB", ["CT", "CB"], cap.unit_width_nm, cap.unit_length_nm, cap.columns * cap.rows));
     Subcircuit {
         name: boot.cell.clone(),
-        ports: ["E", "VH", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+        ports: ["E", "VH", "G", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
         instances,
     }
 }
@@ -237,14 +237,26 @@ pub fn boot_switch(boot: &Boot) -> Subcircuit {
 pub fn switch_pair(pair: &Pair, boot: &Boot, hold: &Capacitor, emitter: &Capacitor) -> Subcircuit {
     Subcircuit {
         name: pair.cell.clone(),
-        ports: ["E1", "E2", "VH1", "VH2", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+        ports: ["E1", "E2", "VH1", "VH2", "G1", "G2", "CLK", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
         instances: vec![
-            instance("boot1", &["E1", "VH1", "CLK", "VDD", "VSS"], &boot.cell),
-            instance("boot2", &["E2", "VH2", "CLK", "VDD", "VSS"], &boot.cell),
+            instance("boot1", &["E1", "VH1", "G1", "CLK", "VDD", "VSS"], &boot.cell),
+            instance("boot2", &["E2", "VH2", "G2", "CLK", "VDD", "VSS"], &boot.cell),
             instance("hold1", &["VH1", "VSS"], &hold.cell),
             instance("hold2", &["VH2", "VSS"], &hold.cell),
             instance("emitter1", &["E1", "VSS"], &emitter.cell),
             instance("emitter2", &["E2", "VSS"], &emitter.cell),
+        ],
+    }
+}
+
+/// The DC core on the emitters and the switch pair sampling them, with the gates brought up for probing.
+pub fn frontend(name: &str, core: &Core, pair: &Pair) -> Subcircuit {
+    Subcircuit {
+        name: name.into(),
+        ports: ["VDD", "VSS", "IREF", "CLK", "VH1", "VH2"].iter().map(|port| port.to_string()).collect(),
+        instances: vec![
+            instance("core", &["VDD", "VSS", "IREF", "E1", "E2"], &core.cell),
+            instance("pair", &["E1", "E2", "VH1", "VH2", "G1", "G2", "CLK", "VDD", "VSS"], &pair.cell),
         ],
     }
 }
@@ -331,7 +343,7 @@ mod tests {
     fn boot_switch_netlist() {
         let text = boot_switch(&boot()).to_spice("frontend.sized.toml");
         let lines: Vec<&str> = text.lines().collect();
-        assert_eq!(lines[1], ".subckt magpie_boot_switch E VH CLK VDD VSS");
+        assert_eq!(lines[1], ".subckt magpie_boot_switch E VH G CLK VDD VSS");
         let devices: Vec<&str> = lines.iter().filter(|line| line.starts_with('X')).copied().collect();
         assert_eq!(devices.len(), 9 * 2 + 4 * 4 + 4 + 2 + 9 + 4);
         assert_eq!(devices.iter().filter(|line| line.starts_with("XMS")).count(), 2);

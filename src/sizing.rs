@@ -2,7 +2,7 @@ use anyhow::{bail, Result};
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
 use crate::description::boot::{Boot, BoostCap, Device, DeviceChoice, Roles, NFET, PFET};
-use crate::description::{grid_nm, Bias, Capacitor, Core, Pair, Description, DescriptionError, PnpArray, Sized, GRID_NM};
+use crate::description::{grid_nm, Bias, Capacitor, Core, Frontend, Pair, Description, DescriptionError, PnpArray, Sized, GRID_NM};
 use crate::gmid::Tables;
 use crate::kit::{MimCorner, MIM_LOW, MIM_TYPICAL};
 use crate::layout::rules::{DIFF_SPACE, MET3_WIDTH, TAP_RING_MIN_WIDTH};
@@ -352,6 +352,10 @@ pub fn size(description: &Description, tables: &Tables) -> Result<(Sized, Report
             cell: description.pair.cell.clone(),
             spacing_nm: grid_nm("spacing_um", description.pair.spacing_um)?,
             route_width_nm: grid_nm("route_width_um", description.pair.route_width_um)?,
+        },
+        frontend: Frontend {
+            spacing_nm: grid_nm("spacing_um", description.frontend.spacing_um)?,
+            route_width_nm: grid_nm("route_width_um", description.frontend.route_width_um)?,
         },
     };
     sized.validate()?;

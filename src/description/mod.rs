@@ -8,6 +8,7 @@ pub mod bias;
 pub mod boot;
 pub mod capacitors;
 pub mod core;
+pub mod frontend;
 pub mod pair;
 
 pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
@@ -15,6 +16,7 @@ pub use bias::{Bias, BiasChoice};
 pub use boot::{Boot, BootChoice};
 pub use capacitors::{Capacitor, CapacitorChoice};
 pub use core::{Core, CoreChoice};
+pub use frontend::{Frontend, FrontendChoice};
 pub use pair::{Pair, PairChoice};
 
 pub const KIT: &str = "sky130";
@@ -47,6 +49,7 @@ pub struct Description {
     pub capacitors: CapacitorChoice,
     pub boot: BootChoice,
     pub pair: PairChoice,
+    pub frontend: FrontendChoice,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize, PartialEq)]
@@ -79,6 +82,7 @@ pub struct Sized {
     pub emitter_cap: Capacitor,
     pub boot: Boot,
     pub pair: Pair,
+    pub frontend: Frontend,
 }
 
 // READING
@@ -181,6 +185,7 @@ impl Description {
         self.capacitors.validate()?;
         self.boot.validate()?;
         self.pair.validate()?;
+        self.frontend.validate()?;
         Ok(())
     }
 }
@@ -196,6 +201,7 @@ impl Sized {
         self.emitter_cap.validate()?;
         self.boot.validate()?;
         self.pair.validate()?;
+        self.frontend.validate()?;
 
         // figures derived from the sizes must agree with them
         let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
@@ -205,7 +211,7 @@ impl Sized {
                 self.pnp_array.density_ratio
             ));
         }
-        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell, &self.pair.cell];
+        let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell, &self.pair.cell, &self.block.name];
         if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
             return fail("every cell of the block needs a name of its own");
         }
@@ -300,6 +306,11 @@ shifter_nfet = { width_um = 0.84, length_um = 0.5 }
 cell = "magpie_switch_pair"
 spacing_um = 2.0
 route_width_um = 1.0
+
+# WHOLE BLOCK
+[frontend]
+spacing_um = 2.0
+route_width_um = 1.0
 "#;
 
     pub fn boot() -> boot::Boot {
@@ -380,6 +391,7 @@ route_width_um = 1.0
             emitter_cap: capacitor("magpie_emitter_cap", 5, 5),
             boot: boot(),
             pair: Pair { cell: "magpie_switch_pair".into(), spacing_nm: 2000, route_width_nm: 1000 },
+            frontend: Frontend { spacing_nm: 2000, route_width_nm: 1000 },
         }
     }
 

@@ -7,10 +7,10 @@ use super::rules::*;
 use crate::description::boot::Boot;
 use crate::netlist::{self, Instance};
 
-pub const PORTS: [&str; 5] = ["E", "VH", "CLK", "VDD", "VSS"];
+pub const PORTS: [&str; 6] = ["E", "VH", "G", "CLK", "VDD", "VSS"];
 
 /// Inner nets that a testbench may probe, named on their tracks.
-pub const PROBES: [&str; 11] = ["G", "CT", "CB", "X", "Y", "YB", "PG", "PB", "PE", "PY", "PYB"];
+pub const PROBES: [&str; 10] = ["CT", "CB", "X", "Y", "YB", "PG", "PB", "PE", "PY", "PYB"];
 
 /// Devices of the boost path, in row order between the logic well and the top-plate well.
 const BOOST_NFETS: [&str; 5] = ["MYD", "MYBD", "MB", "ME", "MG"];

@@ -80,9 +80,7 @@ pub fn draw(core: &Core, pnp_array: &PnpArray, array_library: &Library, bias_lib
     let mut cells = array_library.cells.clone();
     cells.extend(bias_library.cells.iter().cloned());
     cells.push(top);
-    let names: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
-    assert!(names.iter().enumerate().all(|(i, name)| !names[..i].contains(name)), "cell names repeat: {names:?}");
-    Library { cells }
+    Library::assemble(cells)
 }
 
 #[cfg(test)]

@@ -170,6 +170,10 @@ pub enum Orientation {
     MirrorX,   // reflected about the x axis, y becomes -y
     MirrorY,   // reflected about the y axis, x becomes -x
     Rotate180,
+    Rotate90,  // counter-clockwise, (x, y) becomes (-y, x)
+    Rotate270, // (x, y) becomes (y, -x)
+    MirrorXRotate90,  // (x, y) becomes (y, x)
+    MirrorXRotate270, // (x, y) becomes (-y, -x)
 }
 
 impl Orientation {
@@ -179,6 +183,10 @@ impl Orientation {
             Orientation::MirrorX => Rect::new(rect.x0, -rect.y1, rect.x1, -rect.y0),
             Orientation::MirrorY => Rect::new(-rect.x1, rect.y0, -rect.x0, rect.y1),
             Orientation::Rotate180 => Rect::new(-rect.x1, -rect.y1, -rect.x0, -rect.y0),
+            Orientation::Rotate90 => Rect::new(-rect.y1, rect.x0, -rect.y0, rect.x1),
+            Orientation::Rotate270 => Rect::new(rect.y0, -rect.x1, rect.y1, -rect.x0),
+            Orientation::MirrorXRotate90 => Rect::new(rect.y0, rect.x0, rect.y1, rect.x1),
+            Orientation::MirrorXRotate270 => Rect::new(-rect.y1, -rect.x1, -rect.y0, -rect.x0),
         }
     }
 
@@ -189,6 +197,10 @@ impl Orientation {
             Orientation::MirrorY => Orientation::Normal,
             Orientation::MirrorX => Orientation::Rotate180,
             Orientation::Rotate180 => Orientation::MirrorX,
+            Orientation::Rotate90 => Orientation::MirrorXRotate90,
+            Orientation::MirrorXRotate90 => Orientation::Rotate90,
+            Orientation::Rotate270 => Orientation::MirrorXRotate270,
+            Orientation::MirrorXRotate270 => Orientation::Rotate270,
         }
     }
 
@@ -199,6 +211,10 @@ impl Orientation {
             Orientation::MirrorX => (true, 0.0),
             Orientation::MirrorY => (true, 180.0),
             Orientation::Rotate180 => (false, 180.0),
+            Orientation::Rotate90 => (false, 90.0),
+            Orientation::Rotate270 => (false, 270.0),
+            Orientation::MirrorXRotate90 => (true, 90.0),
+            Orientation::MirrorXRotate270 => (true, 270.0),
         }
     }
 }
@@ -302,6 +318,20 @@ pub struct Library {
 }
 
 impl Library {
+    /// Children before parents, the top cell last; a cell name may stand once only.
+    pub fn assemble(cells: Vec<Cell>) -> Library {
+        let names: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
+        assert!(names.iter().enumerate().all(|(i, name)| !names[..i].contains(name)), "cell names repeat: {names:?}");
+        Library { cells }
+    }
+
+    /// Moves the top cell so that its bounding box starts at the origin, and gives the move.
+    pub fn to_origin(&mut self) -> (i64, i64) {
+        let bounds = self.bounding_box(self.top());
+        self.cells.last_mut().expect("top cell").translate(-bounds.x0, -bounds.y0);
+        (-bounds.x0, -bounds.y0)
+    }
+
     pub fn top(&self) -> &Cell {
         self.cells.last().expect("library has a top cell")
     }
@@ -359,6 +389,43 @@ pub fn snap_down(value: i64) -> i64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const TURNS: [Orientation; 8] = [
+        Orientation::Normal,
+        Orientation::MirrorX,
+        Orientation::MirrorY,
+        Orientation::Rotate180,
+        Orientation::Rotate90,
+        Orientation::Rotate270,
+        Orientation::MirrorXRotate90,
+        Orientation::MirrorXRotate270,
+    ];
+
+    /// A point turned as GDS turns it: reflected about the x axis first, then rotated.
+    fn turn_point(orientation: Orientation, x: i64, y: i64) -> (i64, i64) {
+        let (reflected, angle) = orientation.gds();
+        let y = if reflected { -y } else { y };
+        match angle as i64 {
+            0 => (x, y),
+            90 => (-y, x),
+            180 => (-x, -y),
+            270 => (y, -x),
+            other => panic!("{other}"),
+        }
+    }
+
+    #[test]
+    fn turned_rectangles_follow_their_gds_turn() {
+        let rect = Rect::new(100, 300, 700, 1200);
+        for orientation in TURNS {
+            let (a, b) = (turn_point(orientation, rect.x0, rect.y0), turn_point(orientation, rect.x1, rect.y1));
+            let wanted = Rect::new(a.0.min(b.0), a.1.min(b.1), a.0.max(b.0), a.1.max(b.1));
+            assert_eq!(orientation.apply(rect), wanted, "{orientation:?}");
+            let mirrored = orientation.mirrored().apply(rect);
+            let image = orientation.apply(rect);
+            assert_eq!(mirrored, Rect::new(-image.x1, image.y0, -image.x0, image.y1), "{orientation:?}");
+        }
+    }
 
     #[test]
     fn ring_sides_close_and_do_not_overlap() {

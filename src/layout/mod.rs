@@ -2,6 +2,7 @@ pub mod array;
 pub mod bias;
 pub mod boot;
 pub mod core;
+pub mod frontend;
 pub mod geometry;
 pub mod mim;
 pub mod mos;

@@ -453,17 +453,24 @@ pub fn layout(pair: &Pair, boot: &Library, hold: &Library, emitter: &Library) ->
         top.label(&partner(&name), Layer::Met3, mirror(end));
     }
 
+    // GATES
+    // The boosted gates are ports without wiring of their own: each is labelled on a copy of the
+    // switch's own gate metal under its label, so no extra wire loads the gate.
+    let gate = boot_port(boot, &boot_shapes, "G");
+    for (net, rect) in [("G1", placed(gate.label)), ("G2", mirror(placed(gate.label)))] {
+        top.add(gate.layer, rect);
+        top.label(net, gate.layer, rect);
+        all.push(Wire { net: net.into(), layer: gate.layer, rect });
+    }
+
     let mut cells = boot.cells.clone();
     cells.extend(hold.cells.iter().cloned());
     cells.extend(emitter.cells.iter().cloned());
     cells.push(top);
-    let names: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
-    assert!(names.iter().enumerate().all(|(i, name)| !names[..i].contains(name)), "cell names repeat: {names:?}");
-    let mut library = Library { cells };
-    let bounds = library.bounding_box(library.top());
-    library.cells.last_mut().expect("top cell").translate(-bounds.x0, -bounds.y0);
+    let mut library = Library::assemble(cells);
+    let (dx, dy) = library.to_origin();
     for wire in &mut all {
-        wire.rect = wire.rect.shift(-bounds.x0, -bounds.y0);
+        wire.rect = wire.rect.shift(dx, dy);
     }
     (library, all)
 }
@@ -489,6 +496,7 @@ pub(crate) mod tests {
             ("VH", track(9140, 14000, 28000)),
             ("CLK", track(9600, 1000, 25000)),
             ("VDD", track(10060, 500, 29500)),
+            ("G", track(10520, 3000, 9000)),
         ] {
             cell.add(Layer::Met2, rect);
             cell.label(name, Layer::Met2, Rect::new(rect.x0, rect.y0, rect.x0 + 320, rect.y1));
@@ -658,8 +666,8 @@ pub(crate) mod tests {
             let bounds = library.bounding_box(top);
             let mut texts: Vec<&str> = top.labels.iter().map(|label| label.text.as_str()).collect();
             texts.sort();
-            assert_eq!(texts, ["CLK", "CLK", "E1", "E2", "VDD", "VDD", "VH1", "VH2", "VSS", "VSS"]);
-            for label in &top.labels {
+            assert_eq!(texts, ["CLK", "CLK", "E1", "E2", "G1", "G2", "VDD", "VDD", "VH1", "VH2", "VSS", "VSS"]);
+            for label in top.labels.iter().filter(|label| !label.text.starts_with('G')) {
                 assert_eq!(label.layer, Layer::Met3);
                 assert!(label.rect.x0 == bounds.x0 || label.rect.x1 == bounds.x1, "{label:?}");
                 let own = wires.iter().any(|wire| wire.net == label.text && wire.layer == Layer::Met3 && wire.rect.intersection(&label.rect) == Some(label.rect));

@@ -111,7 +111,7 @@ class Convergence(BenchCase):
 class VoidRuns(BenchCase):
 
     def test_wrong_port_count(self):
-        self.assertVoid(deck(case("pair_standin_six_ports.spice")))
+        self.assertVoid(deck(case("pair_standin_port_short.spice")))
 
     def test_missing_subcircuit(self):
         self.assertVoid(deck(""))

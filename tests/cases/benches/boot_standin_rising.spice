@@ -1,5 +1,5 @@
 * Boot switch stand-in whose on-resistance and gate both rise with the input
-.subckt magpie_boot_switch E VH CLK VDD VSS
+.subckt magpie_boot_switch E VH G CLK VDD VSS
 bsw e vh i = v(e, vh) / (300 + 1000 * (v(e) - 0.6))
 bg g vss v = 4.2 + 5 * (v(e) - 0.6)
 vct ct g 0

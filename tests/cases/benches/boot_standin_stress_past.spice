@@ -1,5 +1,5 @@
 * Boot switch stand-in with its gate just past the 5.0 V rating
-.subckt magpie_boot_switch E VH CLK VDD VSS
+.subckt magpie_boot_switch E VH G CLK VDD VSS
 bsw e vh i = v(e, vh) / (300 + 1000 * (v(e) - 0.6))
 vg g vss 5.01
 vct ct g 0

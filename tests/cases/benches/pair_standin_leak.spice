@@ -1,5 +1,5 @@
 * Pair stand-in with ideal switches and a leak of 12.75 pA from the second hold node, 0.102 mV in 8 us on 1 pF
-.subckt magpie_switch_pair E1 E2 VH1 VH2 CLK VDD VSS
+.subckt magpie_switch_pair E1 E2 VH1 VH2 G1 G2 CLK VDD VSS
 eo1 s1 vss e1 vss 1
 eo2 s2 vss e2 vss 1
 sw1 s1 vh1 clk vss closed

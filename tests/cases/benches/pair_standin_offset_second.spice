@@ -1,5 +1,5 @@
 * Pair stand-in whose second channel samples 0.151 mV high through ideal switches
-.subckt magpie_switch_pair E1 E2 VH1 VH2 CLK VDD VSS
+.subckt magpie_switch_pair E1 E2 VH1 VH2 G1 G2 CLK VDD VSS
 eo1 o1 vss e1 vss 1
 vo1 s1 o1 0
 eo2 o2 vss e2 vss 1
