@@ -2,7 +2,7 @@ use anyhow::{bail, Result};
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
 use crate::description::boot::{Boot, BoostCap, Device, DeviceChoice, Roles, NFET, PFET};
-use crate::description::{grid_nm, Bias, Capacitor, Core, Pair, Description, DescriptionError, PnpArray, Sized, GRID_NM};
+use crate::description::{density_ratio, grid_nm, Bias, Capacitor, Core, Pair, Description, DescriptionError, PnpArray, Sized, GRID_NM};
 use crate::gmid::Tables;
 use crate::kit::{MimCorner, MIM_LOW, MIM_TYPICAL};
 use crate::layout::rules::{DIFF_SPACE, MET3_WIDTH, TAP_RING_MIN_WIDTH};
@@ -56,16 +56,20 @@ fn pnp_array(description: &Description) -> Result<PnpArray, DescriptionError> {
     least("ring_width_um", ring_width_nm, TAP_RING_MIN_WIDTH)?;
     least("route_width_um", route_width_nm, MET3_WIDTH)?;
 
-    let density_ratio = pnp.current_ratio as f64 * pnp.q2_units as f64 / pnp.q1_units as f64;
-    Ok(PnpArray {
+    let mut array = PnpArray {
         cell: pnp.cell.clone(),
         device: pnp.device.clone(),
         placement: placement(pnp.q2_units),
-        density_ratio,
+        density_ratio: 0.0,
         ring_gap_nm,
         ring_width_nm,
         route_width_nm,
-    })
+    };
+
+    // from the written placements, as the reader recomputes it
+    let bias = &description.bias;
+    array.density_ratio = density_ratio(&array, &mirror_placement(pnp.current_ratio, bias.fingers_per_unit, bias.dummies_per_end));
+    Ok(array)
 }
 
 /// Mirror fingers: dummies at both ends, Q1's output outside, Q2's output and the reference in the centre.
@@ -89,9 +93,6 @@ pub struct MirrorSizing {
 pub fn size_mirror(description: &Description, array: &PnpArray, tables: &Tables) -> Result<MirrorSizing> {
     let choice = &description.bias;
     let requirements = &description.requirements;
-    if choice.fingers_per_unit % 2 != 0 {
-        bail!("fingers_per_unit = {} must be even, so the reference and Q2's output both split about the centre", choice.fingers_per_unit);
-    }
     let placement = mirror_placement(description.pnp.current_ratio, choice.fingers_per_unit, choice.dummies_per_end);
     let mut bias = Bias {
         cell: choice.cell.clone(),

@@ -30,11 +30,14 @@ fn files_under(folder: &Path) -> Vec<PathBuf> {
     found
 }
 
-/// A bad description gives one error line, status 2 and no file at all.
 fn rejected(case: &str, expected: &str) {
+    refused_by("size", &cases().join(format!("{case}.toml")), case, expected);
+}
+
+/// A bad description gives one error line, status 2 and no file at all.
+fn refused_by(command: &str, description: &Path, case: &str, expected: &str) {
     let out = scratch(case);
-    let design = cases().join(format!("{case}.toml"));
-    let output = magpie(&["size", design.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    let output = magpie(&[command, description.to_str().unwrap(), "--out", out.to_str().unwrap()]);
     let error = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(2), "{case}: {error}");
     assert_eq!(error.trim_end().lines().count(), 1, "{case}: {error}");
@@ -169,6 +172,77 @@ fn gate_under_the_thick_oxide_length_writes_no_view() {
     assert_eq!(error.trim_end().lines().count(), 1, "{error}");
     assert!(error.contains("finger_length_nm = 495"), "{error}");
     assert_eq!(files_under(&out), vec![sized_path]);
+    fs::remove_dir_all(out).unwrap();
+}
+
+// DERIVED FIGURES
+fn sized_case(case: &str) -> PathBuf {
+    cases().join(format!("{case}.sized.toml"))
+}
+
+fn refused_by_views(case: &str, expected: &str) {
+    refused_by("views", &sized_case(case), case, expected);
+}
+
+#[test]
+fn density_ratio_beside_a_one_to_eight_placement() {
+    refused_by_views("density_ratio_32", "density_ratio = 32 disagrees with the placements of the mirror and the array, which give 64");
+}
+
+#[test]
+fn array_placement_without_its_density_ratio() {
+    refused_by_views("array_four_units", "density_ratio = 64 disagrees with the placements of the mirror and the array, which give 32");
+}
+
+#[test]
+fn mirror_placement_without_its_density_ratio() {
+    refused_by_views("mirror_four_to_one", "density_ratio = 64 disagrees with the placements of the mirror and the array, which give 32");
+}
+
+#[test]
+fn density_ratio_just_past_the_tolerance() {
+    refused_by_views("density_ratio_past_tolerance", "density_ratio = 64.0000001 disagrees");
+}
+
+#[test]
+fn density_ratio_just_inside_the_tolerance() {
+    let out = scratch("density-inside");
+    let output = magpie(&["views", sized_case("density_ratio_within_tolerance").to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for view in ["cells/magpie_pnp_array.spice", "gds/magpie_pnp_array.gds", "lef/magpie_pnp_array.lef"] {
+        assert!(out.join(view).metadata().unwrap().len() > 0, "{view}");
+    }
+    fs::remove_dir_all(out).unwrap();
+}
+
+#[test]
+fn predict_and_compare_refuse_a_wrong_density_ratio() {
+    // The tables are not there, so only a refusal of the description itself names density_ratio.
+    let out = scratch("density-readers");
+    let tables = out.join("no-tables");
+    let case = sized_case("density_ratio_32");
+    let values = out.join("values.csv");
+    let pending = out.join("pending");
+    for arguments in [
+        vec!["predict", case.to_str().unwrap(), "--gmid", tables.to_str().unwrap()],
+        vec![
+            "compare",
+            case.to_str().unwrap(),
+            "--values",
+            values.to_str().unwrap(),
+            "--pending",
+            pending.to_str().unwrap(),
+            "--gmid",
+            tables.to_str().unwrap(),
+        ],
+    ] {
+        let output = magpie(&arguments);
+        let error = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{}: {error}", arguments[0]);
+        assert_eq!(error.trim_end().lines().count(), 1, "{}: {error}", arguments[0]);
+        assert!(error.contains("density_ratio = 32 disagrees"), "{}: {error}", arguments[0]);
+    }
+    assert!(files_under(&out).is_empty());
     fs::remove_dir_all(out).unwrap();
 }
 

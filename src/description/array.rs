@@ -62,6 +62,11 @@ impl PnpArray {
     }
 }
 
+/// Current density of the Q1 unit against one Q2 unit, from the array's placement and the mirror's.
+pub fn density_ratio(array: &PnpArray, mirror_placement: &str) -> f64 {
+    super::bias::current_ratio(mirror_placement) * array.unit_ratio()
+}
+
 // CHECKS
 pub(super) fn check_device(device: &str) -> Result<(), DescriptionError> {
     if !PNP_DEVICES.iter().any(|(name, _)| *name == device) {

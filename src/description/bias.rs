@@ -45,6 +45,12 @@ pub struct Bias {
     pub route_width_nm: i64,
 }
 
+/// Output current of Q1 per output current of Q2, read from a mirror placement.
+pub fn current_ratio(placement: &str) -> f64 {
+    let count = |role: char| placement.chars().filter(|c| *c == role).count();
+    count(OUT_Q1) as f64 / count(OUT_Q2).max(1) as f64
+}
+
 impl Bias {
     pub fn count(&self, role: char) -> usize {
         self.placement.chars().filter(|c| *c == role).count()
@@ -55,9 +61,8 @@ impl Bias {
         self.placement.char_indices().filter(|(_, c)| *c == role).map(|(i, _)| i).collect()
     }
 
-    /// Output current of Q1 per output current of Q2.
     pub fn current_ratio(&self) -> f64 {
-        self.count(OUT_Q1) as f64 / self.count(OUT_Q2).max(1) as f64
+        current_ratio(&self.placement)
     }
 
     pub fn fingers_per_unit(&self) -> usize {
@@ -79,6 +84,12 @@ impl BiasChoice {
         check_device(&self.device)?;
         positive("reference_current_ua", self.reference_current_ua)?;
         positive("fingers_per_unit", self.fingers_per_unit as f64)?;
+        if self.fingers_per_unit % 2 != 0 {
+            return fail(format!(
+                "fingers_per_unit = {} must be even, so the reference and Q2's output both split about the centre",
+                self.fingers_per_unit
+            ));
+        }
         positive("sigma_budget_degc", self.sigma_budget_degc)?;
         positive("switch_path_degc", self.switch_path_degc)?;
         positive("iref_compliance_v", self.iref_compliance_v)?;

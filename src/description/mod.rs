@@ -10,7 +10,7 @@ pub mod capacitors;
 pub mod core;
 pub mod pair;
 
-pub use array::{PnpArray, PnpChoice, PNP_DEVICES};
+pub use array::{density_ratio, PnpArray, PnpChoice, PNP_DEVICES};
 pub use bias::{Bias, BiasChoice};
 pub use boot::{Boot, BootChoice};
 pub use capacitors::{Capacitor, CapacitorChoice};
@@ -19,6 +19,9 @@ pub use pair::{Pair, PairChoice};
 
 pub const KIT: &str = "sky130";
 pub const GRID_NM: i64 = 5;
+
+/// Relative tolerance of a derived figure against the value its sizes give.
+pub const DERIVED_TOLERANCE: f64 = 1e-9;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct DescriptionError(pub String);
@@ -142,6 +145,15 @@ pub fn grid_nm(name: &str, micrometres: f64) -> Result<i64, DescriptionError> {
     Ok(rounded as i64)
 }
 
+/// A figure of the sized description against the value that its own sizes give.
+pub(crate) fn derived(name: &str, found: f64, given: f64, source: &str) -> Result<(), DescriptionError> {
+    if (found - given).abs() <= DERIVED_TOLERANCE * given.abs() {
+        Ok(())
+    } else {
+        fail(format!("{name} = {found} disagrees with {source}, which give {given}"))
+    }
+}
+
 fn check_kit(kit: &str) -> Result<(), DescriptionError> {
     if kit != KIT {
         return fail(format!("kit \"{kit}\" is not supported, only \"{KIT}\""));
@@ -198,13 +210,12 @@ impl Sized {
         self.pair.validate()?;
 
         // figures derived from the sizes must agree with them
-        let density = self.bias.current_ratio() * self.pnp_array.unit_ratio();
-        if (self.pnp_array.density_ratio - density).abs() > 1e-9 * density {
-            return fail(format!(
-                "density_ratio = {} disagrees with the mirror and the placement, which give {density}",
-                self.pnp_array.density_ratio
-            ));
-        }
+        derived(
+            "density_ratio",
+            self.pnp_array.density_ratio,
+            density_ratio(&self.pnp_array, &self.bias.placement),
+            "the placements of the mirror and the array",
+        )?;
         let cells = [&self.pnp_array.cell, &self.bias.cell, &self.core.cell, &self.hold_cap.cell, &self.emitter_cap.cell, &self.boot.cell, &self.pair.cell];
         if cells.iter().enumerate().any(|(i, a)| cells[..i].contains(a)) {
             return fail("every cell of the block needs a name of its own");
@@ -461,7 +472,7 @@ mod tests {
     fn sized(placement: [&str; 3]) -> Sized {
         let mut sized = tests_support::sized();
         sized.pnp_array = array(placement);
-        sized.pnp_array.density_ratio = 8.0 * sized.pnp_array.unit_ratio();
+        sized.pnp_array.density_ratio = density_ratio(&sized.pnp_array, MIRROR);
         sized
     }
 
@@ -486,9 +497,52 @@ mod tests {
         let mut sized = tests_support::sized();
         sized.validate().unwrap();
         sized.pnp_array.density_ratio = 32.0;
+        let error = sized.validate().unwrap_err().0;
+        assert_eq!(error, "density_ratio = 32 disagrees with the placements of the mirror and the array, which give 64");
+
+        // either placement moves the figure
+        let mut sized = tests_support::sized();
+        sized.bias.placement = "DAAAABRRBAAAAD".into();
+        assert!(sized.validate().unwrap_err().0.contains("density_ratio = 64 disagrees"));
+        sized.pnp_array.density_ratio = 32.0;
+        sized.validate().unwrap();
+        let mut sized = tests_support::sized();
+        sized.pnp_array = array(["020", "212", "020"]);
+        assert!(sized.validate().unwrap_err().0.contains("which give 32"));
+    }
+
+    #[test]
+    fn density_ratio_tolerance() {
+        let mut sized = tests_support::sized();
+        sized.pnp_array.density_ratio = 64.0 * (1.0 + 0.5 * DERIVED_TOLERANCE);
+        sized.validate().unwrap();
+        sized.pnp_array.density_ratio = 64.0 * (1.0 - 0.5 * DERIVED_TOLERANCE);
+        sized.validate().unwrap();
+        sized.pnp_array.density_ratio = 64.0 * (1.0 + 2.0 * DERIVED_TOLERANCE);
         assert!(sized.validate().unwrap_err().0.contains("density_ratio"));
-        sized.pnp_array.density_ratio = 64.0 * (1.0 + 1e-6);
-        assert!(sized.validate().is_err());
+        sized.pnp_array.density_ratio = f64::NAN;
+        assert!(sized.validate().unwrap_err().0.contains("density_ratio"));
+    }
+
+    #[test]
+    fn written_sized_description_reads_back() {
+        for (rows, mirror) in [(["222", "212", "222"], MIRROR), (["020", "212", "020"], "DAAABRRBAAAD"), (["222", "212", "222"], "DDAAAAAABBRRRRBBAAAAAADD")] {
+            let mut sized = tests_support::sized();
+            sized.bias = bias(mirror);
+            sized.pnp_array = array(rows);
+            sized.pnp_array.density_ratio = density_ratio(&sized.pnp_array, mirror);
+            sized.validate().unwrap();
+            let text = toml::to_string(&sized).unwrap();
+            let read: Sized = parse(Path::new("case.sized.toml"), &text).unwrap();
+            read.validate().unwrap();
+            assert_eq!(read, sized);
+        }
+    }
+
+    #[test]
+    fn odd_fingers_per_unit_fail() {
+        assert!(error_of(&GOOD.replace("fingers_per_unit = 2", "fingers_per_unit = 3")).contains("fingers_per_unit = 3 must be even"));
+        check(&GOOD.replace("fingers_per_unit = 2", "fingers_per_unit = 4")).unwrap();
     }
 
     #[test]
