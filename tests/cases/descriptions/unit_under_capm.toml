@@ -85,3 +85,8 @@ shifter_nfet = { width_um = 0.84, length_um = 0.5 }
 cell = "magpie_switch_pair"
 spacing_um = 2.0
 route_width_um = 1.0
+
+# WHOLE BLOCK
+[frontend]
+spacing_um = 2.0
+route_width_um = 1.0
