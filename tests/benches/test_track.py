@@ -30,7 +30,7 @@ def deck(circuit, vdd=3.3, corner="tt", temp=27, step=None, models=True, params=
         assert STEP in rest, "the bench's transient line changed"
         rest = rest.replace(STEP, f"tran 1n 12.4u 0 {step}")
     header = [f".lib {KIT_LIBRARY} {corner}"] if models else []
-    return "\n".join([title, *header, ".option reltol=1e-5", f".temp {temp}", circuit, params, rest])
+    return "\n".join([title, *header, ".option reltol=1e-5 klu", f".temp {temp}", circuit, params, rest])
 
 
 def case(name):
@@ -239,7 +239,7 @@ class DirectRon(BenchCase):
         for side in ("1", "2"):
             gate, emitter, hold = (found[f"ron_{name}{side}_v"] for name in ("gate", "emitter", "hold"))
             drop = hold - emitter
-            lines = ["direct operating point of the switch", f".lib {KIT_LIBRARY} tt", ".option reltol=1e-5", ".temp 27",
+            lines = ["direct operating point of the switch", f".lib {KIT_LIBRARY} tt", ".option reltol=1e-5 klu", ".temp 27",
                      f"vg g 0 {gate!r}", f"ve e 0 {emitter!r}", f"vdrop vh e {drop!r}",
                      *(f"{name} e g vh 0 {model}" for name, model in fingers),
                      ".control", "set num_threads=1", "op", f"let direct_ohm = {drop!r} / abs(i(vdrop))", "print direct_ohm",
