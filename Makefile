@@ -8,7 +8,7 @@ DESIGNS := frontend
 GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair magpie_frontend
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
-	mismatch-study pair-study
+	mismatch-study pair-study track-study schematic-faults
 
 all: views signoff
 
@@ -73,8 +73,13 @@ bench-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
 		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track
 
+# Magic's resistance extraction crashes on the block of hold_nodes_shorted_both, so its row also
+# runs here on the schematic of a patched copy.
+schematic-faults: views
+	tests/faults/schematic_fault.sh tests/faults/hold_nodes_shorted_both.patch fe_sample_error_typical tt 27 2.5
+
 # compare reads the figures of the signoff run, so it comes last
-test: gmid cargo-test guard-rings guard-ring-tests bench-tests signoff
+test: gmid cargo-test guard-rings guard-ring-tests bench-tests schematic-faults signoff
 	$(MAKE) compare
 
 # Not part of CI: the switch pair after extraction at every corner, temperature and supply, for
@@ -82,3 +87,9 @@ test: gmid cargo-test guard-rings guard-ring-tests bench-tests signoff
 pair-study: views
 	signoff sim signoff/magpie.toml pair_track -j 5 --corner tt,ss,ff --at temp=0,27,100 --at vdd=2.5,3.3,3.6 \
 		--out build/pair_study | tee build/pair_study.txt
+
+# Not part of CI: the track bench of the extracted front end at every corner, temperature and supply,
+# without mismatch, for the notes.
+track-study: views
+	signoff sim signoff/magpie.toml track -j 6 --samples 0 --corner tt,ss,ff --at temp=0,27,100 \
+		--at vdd=2.5,3.3,3.6 --out build/track_study | tee build/track_study.txt

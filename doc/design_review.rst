@@ -22,22 +22,24 @@ that will carry its test.
      - Blocks a binding row
      - Equal emitter decoupling capacitors (about 5 pF), hold capacitors of about 2.5 pF, and a
        turn-off order in which the boost capacitor leaves the emitter after the gate is off.
-     - The review decks are cases of the pair bench's self-test (tests/benches/test_pair_track.py,
-       ``Review``): on the bare emitters with 1 pF the bench must read +3.5 to +6.8 mV at the four
-       review points, and with the equal emitter capacitors below 0.1 mV. The designed switch pair
-       runs at all 27 points after extraction in ``make pair-study`` (doc/boot_switch.rst), and the
-       row boot_pair_error holds its worst point in every signoff run. The track bench of the whole
-       front end comes with it.
+     - The review decks are cases of the self-tests of the pair bench (tests/benches/test_pair_track.py,
+       ``Review``) and of the front end's track bench (tests/benches/test_track.py, ``Review``). Under
+       the track bench's timing, the bare emitters with 1 pF must read +3.53, +6.81, +6.73 and +4.17
+       mV at tt 2.5 V, tt 3.6 V, ff 100 °C 3.6 V and ff 0 °C 2.5 V, and the deck with equal emitter
+       capacitors less than 0.1 mV. The extracted ``magpie_frontend`` meets sample_error at all 27
+       points in every signoff run, worst 0.096 mV at ss, 100 °C, 3.6 V (``make track-study``).
    * - DR-2
      - The same deck read 3.8 mV at reltol 1e-3 and 5.0 mV converged, so the verdict depended on
        the simulator tolerance.
      - Blocks two binding rows
      - The configuration sets reltol=1e-5 in ``[spice] options`` (signoff/magpie.toml). Every
        transient that measures a sampled voltage sets its own maximum step.
-     - reltol=1e-5 is set for every run. benches/pair_track.sp holds its maximum step at 0.5 ns,
-       and its self-test has the convergence cases (``Convergence`` in
-       tests/benches/test_pair_track.py): halving the step to 0.25 ns must move the sampled error by
-       less than 0.015 mV, on the review deck and on the schematic of the designed pair.
+     - reltol=1e-5 is set for every run, with ngspice's KLU solver. benches/pair_track.sp holds its
+       maximum step at 0.5 ns, and its self-test has the convergence cases (``Convergence`` in
+       tests/benches/test_pair_track.py). benches/track.sp sets a 10 ns maximum step, because on the
+       extracted switch pair steps of 0.5 to 50 ns gave the same sampled error to 0.1 µV. Its
+       ``Convergence`` cases halve the step to 5 ns: the sampled error of the front end's schematic
+       moves by 0.01 µV and that of the equal review deck by 3.9 µV, against 15 µV allowed.
    * - DR-3
      - A mismatch budget of σ = 0.62 °C against 0.667 °C fails a fixed set of 40 seeds about one
        run in three, and left out the PNP BF and the switch path.
@@ -55,10 +57,10 @@ that will carry its test.
      - Rows share runs of one track bench, transients of at most two periods started by ``.ic``,
        linearity at five temperatures in one process, one thread per run.
      - CI is timed under ``taskset -c 0,1`` by every part that adds a bench, in doc/ci_time.rst.
-       The array's own DC bench sweeps its five temperatures in one process. With the boot switch
-       and the switch pair CI took 28 min 14 s (commit 175fcb6). An extracted pair run costs about
-       3.5 minutes on one core, so CI runs the pair at two points and its 27 points run outside CI
-       (``make pair-study``).
+       The array's own DC bench sweeps its five temperatures in one process. With the KLU solver one
+       track run on the extracted front end (12.4 µs of transient) takes about 12 s on one core
+       against 62 s with ngspice's default solver, so the 27 points and the 40 seeds of the track
+       bench run in every CI. doc/ci_time.rst holds the measured total.
    * - DR-5
      - Two or three sampled values per noise run scatter by about 41 %, against a 20 % tolerance of
        the noise prediction.
@@ -97,9 +99,10 @@ that will carry its test.
      - Faults not caught
      - Every ``[[fault]]`` has ``build = "make views"``, which rebuilds the tool and the views in
        the copy.
-     - The faults check of every signoff run. The four faults in place now
+     - The faults check of every signoff run. All seven faults in place now
        (``guard_ring_removed``, ``pnp_four_units_lvs``, ``committed_view_edited``,
-       ``mim_spacing_cut``) all use it.
+       ``mim_spacing_cut``, ``boot_cap_shrunk``, ``hold_nodes_shorted`` and
+       ``hold_nodes_shorted_both``) use it.
 
 Second review
 -------------
@@ -156,7 +159,10 @@ command's fault, spec-table and sim code, and showed the four faults below.
        file (tests/cli.rs, ``compare_without_a_figure_fails`` and
        ``compare_with_a_garbled_values_file_fails``, and the unit tests in src/compare.rs). The boot
        switch's Ron, the larger of its two emitters as the tool predicts it, is compared at the 27
-       points of the row boot_ron. The rows of the sampled front end come with it.
+       points of the row boot_ron. The track bench prints ron1_ohm, ron2_ohm and dc_dveb_mv, and
+       the stretch rows fe_ron1, fe_ron2, fe_dc_dveb and fe_dveb record them at all 27 points of the
+       front end, ready for ``magpie compare``, which does not read them yet (``predict:ron`` and
+       ``predict:dveb`` on signoff/pending).
    * - DR-12
      - Faults aimed at binding rows re-run them at all their points on one core, about 21 minutes
        against 6 planned.
@@ -164,8 +170,9 @@ command's fault, spec-table and sim code, and showed the four faults below.
      - Such faults aim at rows of our own at one point with the specification's limits.
      - ``boot_cap_shrunk`` aims at boot_ron_low_supply, a row of our own at one point (ss, 100 °C,
        2.5 V) with the specification's 500 Ω, so its fault run costs one extracted boot_track run.
-       The two faults that aim at the front end's rows come with the linearity bench and the whole
-       front end.
+       ``hold_nodes_shorted_both`` aims at fe_sample_error_typical, the sample_error limit at tt,
+       27 °C and 2.5 V, so its fault run costs one extracted track run. ``pnp_four_units_slope``
+       comes with the linearity bench.
    * - DR-13
      - A doubled Ron model sizes the TG twice as wide, and the doubled prediction at the new width
        matches the simulation, so compare sees no miss.

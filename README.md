@@ -135,10 +135,11 @@ right of the ring.
 |---|---|---|
 | E | met2 | input, the emitter |
 | VH | met2 | output, the hold node |
+| G | met2 | the boosted gate, a port only so that the front end can name it for its benches |
 | CLK | met2 | sample clock, high = track |
 | VDD, VSS | met2 | supply |
 
-G, CT, CB, X, Y, YB, PG, PB, PE, PY and PYB are labelled on their tracks for the benches, as text
+CT, CB, X, Y, YB, PG, PB, PE, PY and PYB are labelled on their tracks for the benches, as text
 without pins.
 
 ## The switch pair
@@ -161,6 +162,33 @@ Each hold track runs between two VSS tracks out to the cell's edge. In trial ext
 | CLK | met3, both edges | sampling clock of both switches |
 | VDD | met3, both edges | supply |
 | VSS | met3, both edges | ground and every bottom plate |
+| G1, G2 | met2, on each switch's gate track | boosted gates, labelled on a copy of the switch's own gate metal, so no wire loads them |
+
+## The front end
+
+`magpie_frontend` is the whole block: the DC core below the switch pair, drawn by
+src/layout/frontend.rs from the committed sized description like every other cell. The core is
+turned a quarter counter-clockwise, so the mirror sits above the array and the emitters leave on the
+left and the right at the height of the array's centre. The core is placed with that centre on the
+pair's centre line, so E1 and E2 leave at mirror-image points.
+
+Each emitter runs on met3 out to its own side, rises on a met4 column `spacing_nm` (2 µm) outside the
+pair, and enters the pair's emitter track. VDD and VSS run on met3 rails above and below the core,
+fed straight from the core's supply pins at the centre line, and rise on their own columns on both
+sides into the pair's tracks. Every met3 and met4 shape of the top cell has its mirror image about
+the centre line, which a unit test holds. IREF leaves on met2 to the left edge.
+
+| Port | Layer | Description |
+|---|---|---|
+| VDD | met3, both edges | supply, 2.5 to 3.6 V |
+| VSS | met3, both edges | ground, the PNP collectors and bases |
+| IREF | met2, left edge | reference current, 1 µA sunk by an external source |
+| CLK | met3, both edges | sample clock, high = track, 2 µs in every 10 µs |
+| VH1, VH2 | met3, left and right edge | hold voltages of Q1 and Q2 |
+
+E1 and E2 (on the emitter routes) and G1 and G2 (on the gate metal) are labelled in the top cell as
+text without pins, so a bench reaches them on the extracted block. The block is 305.9 by 137.3 µm.
+The MiM capacitors sit beside the devices, not over them, so the stretch area row is not met.
 
 ## gm/ID and PNP tables
 
@@ -416,6 +444,8 @@ schematic, and holds Ron on the schematic against a direct operating point of th
 | committed_view_edited | a hand edit of the committed netlist | rebuilt |
 | mim_spacing_cut | CAPM_SPACE cut from 0.84 to 0.7 µm, below capm.2a | drc (capm.2a) |
 | boot_cap_shrunk | the boost capacitor in the committed sized description cut from 2 x 2 plates of 11 µm to one plate of 6 µm | boot_ron_low_supply (ss, 100 °C, 2.5 V), Ron past 500 Ω |
+| hold_nodes_shorted | a met2 strap below the block joins VH1 and VH2 in the layout only | lvs, "the ports VH1 and VH2 are shorted" |
+| hold_nodes_shorted_both | the same strap with a met3 resistor of 1 x 1.5 µm in it, which the netlist lists too, so LVS matches | fe_sample_error_typical (tt, 27 °C, 2.5 V), the limit of sample_error |
 
 Every fault is rebuilt in signoff's copy with `make views`.
 
