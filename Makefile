@@ -71,7 +71,8 @@ guard-ring-tests: views
 
 bench-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
-		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track
+		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track \
+		tests.faults.test_schematic_fault
 
 # Magic's resistance extraction crashes on the block of hold_nodes_shorted_both, so its row also
 # runs here on the schematic of a patched copy.

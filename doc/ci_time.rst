@@ -44,6 +44,26 @@ empty ``HOME`` and so a fresh cargo registry.
      - the same as at 175fcb6, with only the notes, the README and signoff/pending changed, and
        nothing else running on the machine; spec took 898 s and the faults 164 s
 
+   * - 2026-12-23
+     - e864f7e
+     - 29 min 26 s
+     - 3018 s user, 87 s system
+     - the same, and the whole front end: its cargo tests, the 19 tests of the track bench (60 bench
+       tests in 292 s), the patched schematic of hold_nodes_shorted_both (``make schematic-faults``,
+       one build of the tool in a copy and one track run, about 80 s), DRC, LVS, extraction and LEF of
+       eight cells, and in spec 166 runs in 884 s: array_dc 3, core_dc 27 and 40 seeds, boot_track 27,
+       pair_track 2, track 27 and 40 seeds on the extracted ``magpie_frontend``. Seven planted faults
+       took 197 s, each rebuilding the tool and the views in a copy on one core, and
+       hold_nodes_shorted_both among them runs one extracted track run, which Magic's resistance
+       extraction ends before ngspice starts
+
+One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
+9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
+library (tt, 27 °C, 2.5 V, ``ngspice -b run.sp`` in signoff's run folder, 2026-12-23). The KLU solver
+set in ``[spice] options`` makes this possible: the same run with ngspice's default solver took 62 s
+at ss, 100 °C, 2.5 V. The plan's estimate of 30 s per track run and 51 minutes in all is therefore
+replaced by the measured 29 min 26 s, so no bench had to be shortened.
+
 The command of the first run was::
 
     env HOME=/tmp/cihome1 CI=true RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run

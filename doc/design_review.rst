@@ -171,8 +171,10 @@ command's fault, spec-table and sim code, and showed the four faults below.
      - ``boot_cap_shrunk`` aims at boot_ron_low_supply, a row of our own at one point (ss, 100 °C,
        2.5 V) with the specification's 500 Ω, so its fault run costs one extracted boot_track run.
        ``hold_nodes_shorted_both`` aims at fe_sample_error_typical, the sample_error limit at tt,
-       27 °C and 2.5 V, so its fault run costs one extracted track run. ``pnp_four_units_slope``
-       comes with the linearity bench.
+       27 °C and 2.5 V, so its fault run costs one extracted track run. Magic's resistance extraction
+       crashes on that patched block, so the fault stands on signoff/pending with a ``tool:`` reason,
+       and ``make schematic-faults`` runs the same row on the patched schematic in CI (109 mV against
+       0.15 mV). ``pnp_four_units_slope`` comes with the linearity bench.
    * - DR-13
      - A doubled Ron model sizes the TG twice as wide, and the doubled prediction at the new width
        matches the simulation, so compare sees no miss.

@@ -305,6 +305,15 @@ a 1 µA reference.
 | Sampled ΔVEB against DC, extracted switch pair | −0.082 to −0.132 mV over the 27 points, worst at ss, 100 °C, 3.6 V (limit 0.15 mV) | `make pair-study` at 175fcb6 |
 | Droop of the hold nodes over 8 µs, extracted switch pair | at most 0.016 mV (limit 0.1 mV) | the same run |
 | Area of magpie_boot_switch and magpie_switch_pair | 3015 µm² and 23586 µm² | `signoff run` in `.ci/run` at 175fcb6 |
+| Ron of each switch of the extracted front end, larger of the two | 250.9 to 469.1 Ω over tt, ss, ff, 0 to 100 °C and 2.5 to 3.6 V, worst at ss, 100 °C, 2.5 V (limit 500 Ω) | `signoff run` at e864f7e, row ron |
+| Sampled ΔVEB against DC, extracted front end | 0.051 to 0.096 mV over the 27 points, worst at ss, 100 °C, 3.6 V (limit 0.15 mV) | the same run, row sample_error |
+| Supply current of the front end, averaged over one period | 10.36 to 11.08 µA, worst at ff, 100 °C, 3.6 V (limit 25 µA) | the same run, row supply_current |
+| Largest gate-to-terminal voltage in the front end | 4.29 V at tt, 0 °C, 3.6 V (rating 5.0 V) | the same run, row gate_stress |
+| Droop over 8 µs, ff, 100 °C | 0.0153 to 0.0154 mV (limit 0.1 mV) | the same run, row droop |
+| σ of sampled ΔVEB at tt, 27 °C, 2.5 V, extracted front end | 0.468 °C over 40 fixed seeds (limit 0.6666 °C), every seed passing (yield 1) | the same run, rows mismatch and yield |
+| Turn-off margin, gate below 0.2 V to PE through VDD/2 | 8.09 to 22.9 ns, least at ff, 0 °C, 3.6 V (own limit 0.5 ns) | the same run, row fe_turnoff_margin |
+| Area of magpie_frontend | 42004 µm² (305.92 x 137.305 µm), against the 10,000 µm² stretch row | the same run |
+| One extracted track run on one core | about 12 s with the KLU solver, 62 s with ngspice's default solver (ss, 100 °C, 2.5 V, 9569 wiring resistors) | ngspice by hand on signoff's deck and extracted netlist, 2026-12-23 |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
@@ -445,7 +454,7 @@ schematic, and holds Ron on the schematic against a direct operating point of th
 | mim_spacing_cut | CAPM_SPACE cut from 0.84 to 0.7 µm, below capm.2a | drc (capm.2a) |
 | boot_cap_shrunk | the boost capacitor in the committed sized description cut from 2 x 2 plates of 11 µm to one plate of 6 µm | boot_ron_low_supply (ss, 100 °C, 2.5 V), Ron past 500 Ω |
 | hold_nodes_shorted | a met2 strap below the block joins VH1 and VH2 in the layout only | lvs, "the ports VH1 and VH2 are shorted" |
-| hold_nodes_shorted_both | the same strap with a met3 resistor of 1 x 1.5 µm in it, which the netlist lists too, so LVS matches | fe_sample_error_typical (tt, 27 °C, 2.5 V), the limit of sample_error |
+| hold_nodes_shorted_both | the same strap with a met3 resistor of 1 x 1.5 µm in it, which the netlist lists too, so LVS matches | fe_sample_error_typical (tt, 27 °C, 2.5 V), the limit of sample_error; not caught in signoff, because Magic's resistance extraction crashes on the patched block (signoff/pending), so `make schematic-faults` runs the row on the patched schematic, where it reads 109.2 mV |
 
 Every fault is rebuilt in signoff's copy with `make views`.
 
