@@ -56,6 +56,12 @@ empty ``HOME`` and so a fresh cargo registry.
        took 197 s, each rebuilding the tool and the views in a copy on one core, and
        hold_nodes_shorted_both among them runs one extracted track run, which Magic's resistance
        extraction ends before ngspice starts
+   * - 2026-12-23
+     - 905c309
+     - 29 min 48 s
+     - 3047 s user, 90 s system
+     - the same as at e864f7e, with two tests of the schematic fault script added (62 bench tests in
+       310 s), notes and signoff/pending; spec took 906 s and the faults 173 s
 
 One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
