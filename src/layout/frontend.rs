@@ -74,7 +74,8 @@ pub fn draw(name: &str, frontend: &Frontend, array_cell: &str, core_library: &Li
     assert_eq!((pair_box.x0, pair_box.y0), (0, 0), "the pair starts at the origin");
     let axis = pair_box.x1 / 2;
     assert_eq!(axis % GRID, 0, "the pair's centre line is off the grid");
-    let reflect = |rect: Rect| Rect::new(2 * axis - rect.x1, rect.y0, 2 * axis - rect.x0, rect.y1);
+    let mirrored = |x: i64| 2 * axis - x;
+    let reflect = |rect: Rect| Rect::new(mirrored(rect.x1), rect.y0, mirrored(rect.x0), rect.y1);
     top.place(&pair_cell.name, 0, 0);
 
     let core_box = core_library.bounding_box(core_cell);
@@ -96,7 +97,6 @@ pub fn draw(name: &str, frontend: &Frontend, array_cell: &str, core_library: &Li
     // From the pair outward: the emitter, VDD and VSS, each a met4 column a spacing apart.
     let pitch = route + spacing;
     let column = |index: i64| (-index * pitch, -index * pitch + route); // left edge and right edge
-    let mirrored = |x: i64| 2 * axis - x;
     let edge = -3 * pitch;
     let vdd_rail = Rect::new(column(2).0, core_top + spacing, mirrored(column(2).0), core_top + spacing + route);
     let vss_rail = Rect::new(column(3).0, core_y - spacing - route, mirrored(column(3).0), core_y - spacing);
