@@ -313,7 +313,8 @@ a 1 µA reference.
 | σ of sampled ΔVEB at tt, 27 °C, 2.5 V, extracted front end | 0.468 °C over 40 fixed seeds (limit 0.6666 °C), every seed passing (yield 1) | the same run, rows mismatch and yield |
 | Turn-off margin, gate below 0.2 V to PE through VDD/2 | 8.09 to 22.9 ns, least at ff, 0 °C, 3.6 V (own limit 0.5 ns) | the same run, row fe_turnoff_margin |
 | Area of magpie_frontend | 42004 µm² (305.92 x 137.305 µm), against the 10,000 µm² stretch row | the same run |
-| One extracted track run on one core | about 12 s with the KLU solver, 62 s with ngspice's default solver (ss, 100 °C, 2.5 V, 9569 wiring resistors) | ngspice by hand on signoff's deck and extracted netlist, 2026-12-23 |
+| One extracted track run on one core | 15.5 s with the KLU solver (tt, 27 °C, 2.5 V, 9569 wiring resistors) | `ngspice -b run.sp` in signoff's run folder of that point, 2026-12-23 |
+| The same transient with and without KLU | 11.6 s and 62.5 s at ss, 100 °C, 2.5 V | a timing deck with the extracted netlist and the same clock, 12.4 µs and 10 ns maximum step, run outside signoff, 2026-12-23 |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
