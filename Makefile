@@ -8,7 +8,8 @@ DESIGNS := frontend
 GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair magpie_frontend
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
-	mismatch-study pair-study track-study schematic-faults
+	mismatch-study pair-study track-study schematic-faults frontend-picture \
+	datasheet datasheet-tests linearity-study
 
 all: views signoff
 
@@ -72,7 +73,10 @@ guard-ring-tests: views
 bench-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
 		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track \
-		tests.faults.test_schematic_fault
+		tests.benches.test_linearity tests.faults.test_schematic_fault
+
+datasheet-tests:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.datasheet.test_datasheet
 
 # Magic's resistance extraction crashes on the block of hold_nodes_shorted_both, so its row also
 # runs here on the schematic of a patched copy.
@@ -80,7 +84,7 @@ schematic-faults: views
 	tests/faults/schematic_fault.sh tests/faults/hold_nodes_shorted_both.patch fe_sample_error_typical tt 27 2.5
 
 # compare reads the figures of the signoff run, so it comes last
-test: gmid cargo-test guard-rings guard-ring-tests bench-tests schematic-faults signoff
+test: gmid cargo-test guard-rings guard-ring-tests bench-tests datasheet-tests schematic-faults signoff
 	$(MAKE) compare
 
 # Not part of CI: the switch pair after extraction at every corner, temperature and supply, for
@@ -94,3 +98,23 @@ pair-study: views
 track-study: views
 	signoff sim signoff/magpie.toml track -j 6 --samples 0 --corner tt,ss,ff --at temp=0,27,100 \
 		--at vdd=2.5,3.3,3.6 --out build/track_study | tee build/track_study.txt
+
+# Not part of CI: the linearity bench of the extracted front end at its nine points, for the notes.
+linearity-study: views
+	signoff sim signoff/magpie.toml linearity -j 5 --corner tt,ss,ff --at vdd=2.5,3.3,3.6 \
+		--out build/linearity_study | tee build/linearity_study.txt
+
+# PICTURES
+# Not part of CI: the layout of the front end as a small PNG for the datasheet, in the layer colours
+# of the PDK.
+frontend-picture: views
+	$(PYTHON_EXE) doc/layout_picture.py $(VIEWS)/gds/magpie_frontend.gds magpie_frontend doc/frontend_layout.png
+
+# Not part of CI: the plot of the linearity sweep and the table of rows in doc/frontend.rst, from the
+# last signoff run. RUN names that run in both files, and the plot needs matplotlib.
+SIGNOFF_SPEC := build/signoff/magpie/spec
+PLOT_PYTHON ?= python3
+datasheet:
+	test -n "$(RUN)" || { echo "datasheet: name the run, RUN='signoff run at COMMIT, DATE'"; exit 2; }
+	$(PLOT_PYTHON) doc/dveb_plot.py $(SIGNOFF_SPEC)/values.csv doc/frontend_dveb.png --run "$(RUN)"
+	python3 doc/row_table.py $(SIGNOFF_SPEC)/table.md doc/frontend_rows.rst --run "$(RUN)"

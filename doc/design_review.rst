@@ -40,6 +40,10 @@ that will carry its test.
        extracted switch pair steps of 0.5 to 50 ns gave the same sampled error to 0.1 µV. Its
        ``Convergence`` cases halve the step to 5 ns: the sampled error of the front end's schematic
        moves by 0.01 µV and that of the equal review deck by 3.9 µV, against 15 µV allowed.
+       benches/linearity.sp keeps the track bench's 10 ns step at all five temperatures. Its
+       ``Convergence`` case (tests/benches/test_linearity.py) halves it on the front end's schematic
+       at tt and 2.5 V: the slope moves by 0.0000005 mV/°C, the residual by 0.00006 °C and each
+       sampled ΔVEB by at most 0.1 µV.
    * - DR-3
      - A mismatch budget of σ = 0.62 °C against 0.667 °C fails a fixed set of 40 seeds about one
        run in three, and left out the PNP BF and the switch path.
@@ -162,7 +166,10 @@ command's fault, spec-table and sim code, and showed the four faults below.
        points of the row boot_ron. The track bench prints ron1_ohm, ron2_ohm and dc_dveb_mv, and
        the stretch rows fe_ron1, fe_ron2, fe_dc_dveb and fe_dveb record them at all 27 points of the
        front end, ready for ``magpie compare``, which does not read them yet (``predict:ron`` and
-       ``predict:dveb`` on signoff/pending).
+       ``predict:dveb`` on signoff/pending). The linearity bench prints the sampled and the DC
+       ΔVEB at 0, 25, 50, 75 and 100 °C, and the stretch rows fe_sweep_dveb_0c to
+       fe_sweep_dveb_100c and fe_sweep_dc_dveb_0c to fe_sweep_dc_dveb_100c record them at the nine
+       points of the linearity row, in the same runs.
    * - DR-12
      - Faults aimed at binding rows re-run them at all their points on one core, about 21 minutes
        against 6 planned.
@@ -174,7 +181,9 @@ command's fault, spec-table and sim code, and showed the four faults below.
        27 °C and 2.5 V, so its fault run costs one extracted track run. Magic's resistance extraction
        crashes on that patched block, so the fault stands on signoff/pending with a ``tool:`` reason,
        and ``make schematic-faults`` runs the same row on the patched schematic in CI (109 mV against
-       0.15 mV). ``pnp_four_units_slope`` comes with the linearity bench.
+       0.15 mV). ``pnp_four_units_slope`` aims at fe_slope_typical, the slope window at tt and
+       3.3 V, so its fault run costs one extracted linearity run (five transients in one ngspice
+       process). On the patched copy the row reads 0.3058 mV/°C against the window's 0.3441.
    * - DR-13
      - A doubled Ron model sizes the TG twice as wide, and the doubled prediction at the new width
        matches the simulation, so compare sees no miss.

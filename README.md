@@ -9,7 +9,7 @@ The Rust tool `magpie` reads one typed description of a block (designs/frontend.
 On a fresh machine:
 
     make            # size, draw the views and run signoff on designs/frontend.toml
-    make test       # every test: the tables, cargo, the guard-ring check, the bench self-tests, signoff, then magpie compare
+    make test       # every test: the tables, cargo, the guard-ring check, the bench and datasheet self-tests, signoff, then magpie compare
 
 Other targets:
 
@@ -24,6 +24,9 @@ Other targets:
 | `make compare` | holds the predictions against the figures of the last signoff run (build/signoff/magpie/spec/values.csv) |
 | `make mismatch-study` | 300 mismatch samples of the DC core on its schematic, outside CI (doc/dveb_core.rst) |
 | `make pair-study` | the switch pair's bench after extraction at every corner, temperature and supply, outside CI (doc/boot_switch.rst) |
+| `make linearity-study` | the linearity bench after extraction at its nine points, outside CI, with the cores of the machine |
+| `make frontend-picture` | draws doc/frontend_layout.png from the front end's GDS (doc/layout_picture.py) |
+| `make datasheet RUN='...'` | the plot of the linearity sweep (doc/frontend_dveb.png, doc/dveb_plot.py) and the table of rows (doc/frontend_rows.rst, doc/row_table.py) of doc/frontend.rst, from the last signoff run, which RUN names |
 | `python3 studies/boot_order.py` | the switch pair's schematic with the boot switch changed one thing at a time (doc/boot_switch.rst) |
 
 The tool itself:
@@ -43,7 +46,8 @@ A description with an unknown key, a missing value, a zero or negative size, a l
 | `signoff` | the project's sign-off: KLayout and Magic DRC, Magic extraction into netgen LVS, RC extraction, LEF, the benches on the extracted netlists over corners, rebuilt views and planted faults. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fails is on signoff/pending. |
 | Rust (cargo) | the tool, with the crates gds21, lef21, serde, toml, clap, anyhow, thiserror and rust_decimal (the decimal type of lef21) |
 | ngspice, Magic, netgen, KLayout | simulation, extraction and checks, called by signoff and by our tests |
-| `$PYTHON_EXE` | Python with the klayout module, for the guard-ring check |
+| `$PYTHON_EXE` | Python with the klayout module, for the guard-ring check and the layout picture |
+| matplotlib | the plot of `make datasheet` only, outside CI (`pip install matplotlib`, and `PLOT_PYTHON` names that Python) |
 | SKY130 PDK | `$PDK_ROOT/sky130A` |
 
 ## The PNP array
@@ -312,6 +316,9 @@ a 1 µA reference.
 | Droop over 8 µs, ff, 100 °C | 0.0153 to 0.0154 mV (limit 0.1 mV) | the same run, row droop |
 | σ of sampled ΔVEB at tt, 27 °C, 2.5 V, extracted front end | 0.468 °C over 40 fixed seeds (limit 0.6666 °C), every seed passing (yield 1) | the same run, rows mismatch and yield |
 | Turn-off margin, gate below 0.2 V to PE through VDD/2 | 8.09 to 22.9 ns, least at ff, 0 °C, 3.6 V (own limit 0.5 ns) | the same run, row fe_turnoff_margin |
+| Straight-line residual of sampled ΔVEB over 0 to 100 °C, extracted front end | 0.0468 to 0.0642 °C over tt, ss, ff and 2.5 to 3.6 V, worst at ff, 3.6 V (limit 0.3 °C) | `signoff sim signoff/magpie.toml linearity -j 5 --corner tt,ss,ff --at vdd=2.5,3.3,3.6` (now `make linearity-study`) on 8735d29 with benches/linearity.sp added, 2026-12-23 |
+| Slope of sampled ΔVEB over 0 to 100 °C, extracted front end | 0.36622 to 0.36644 mV/°C over the same nine points (window 0.3441 to 0.3727) | the same run |
+| Slope with four Q2 units (pnp_four_units_slope) | 0.3058 mV/°C at tt, 3.3 V, a sixth below 0.3666, as ln 32/ln 64 gives | `signoff sim signoff/magpie.toml linearity --corner tt --at vdd=3.3` in a patched copy, 2026-12-23 |
 | Area of magpie_frontend | 42004 µm² (305.92 x 137.305 µm), against the 10,000 µm² stretch row | the same run |
 | One extracted track run on one core | 15.5 s with the KLU solver (tt, 27 °C, 2.5 V, 9569 wiring resistors) | `ngspice -b run.sp` in signoff's run folder of that point, 2026-12-23 |
 | The same transient with and without KLU | 11.6 s and 62.5 s at ss, 100 °C, 2.5 V | a timing deck with the extracted netlist and the same clock, 12.4 µs and 10 ns maximum step, run outside signoff, 2026-12-23 |
@@ -434,6 +441,39 @@ either switch, just past and just inside each limit, and on void and garbled dec
 DR-1 review decks as front ends at four points, the convergence case on the review deck and on the
 schematic, and holds Ron on the schematic against a direct operating point of the switch fingers.
 
+### Linearity bench of the front end
+
+benches/linearity.sp runs the track bench's clock, start and sampling instant at 0, 25, 50, 75 and
+100 °C, one transient each inside one ngspice process (`option temp`). Each temperature's DC and
+sampled ΔVEB is kept in the constants plot, and a least-squares line is fitted to the five sampled
+values. A thermometer (a B-source of `temper`) reads the temperature of each run.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `slope_mv_per_degc` | slope of the line through the sampled ΔVEB | mV/°C |
+| `residual_degc` | largest deviation of a sampled value from the line, divided by the slope | °C |
+| `dveb0_mv` to `dveb100_mv` | sampled ΔVEB at each temperature | mV |
+| `dc_dveb0_mv` to `dc_dveb100_mv` | V(E1) − V(E2) at the operating point of each temperature | mV |
+
+A run in which an emitter leaves 0.2 to 1.2 V, IREF leaves the rails, a probed net or measure fails
+or a transient does not run at its temperature prints an error line and no figures. The self-test
+(tests/benches/test_linearity.py) runs a stand-in front end whose ΔVEB is a cubic in temperature,
+with the slope and residual worked by hand, the largest deviation at either end, residuals just past
+and inside 0.3 °C, slopes just outside and inside each edge of the window, a sampled offset at 100 °C
+only, and void and garbled runs, among them a sweep whose temperature does not follow `option temp`.
+On the schematic it halves the step (DR-2) and holds the 0 and 100 °C figures against separate track
+runs at `.temp 0` and `.temp 100`: the DC ΔVEB agrees to the last printed digit and the sampled ΔVEB
+within 1 µV, the track bench's Ron test current being the difference.
+
+### Datasheet scripts
+
+doc/row_table.py turns signoff's spec/table.md into the RST table of doc/frontend.rst with the margin
+of each row (limit over figure for a ceiling, figure over limit for a floor, the smaller for a
+window). doc/dveb_plot.py plots the linearity sweep from spec/values.csv and refuses a sweep whose
+largest deviation from its line differs from the residual that the bench printed by more than
+0.001 °C. Both exit with status 2 on a missing or garbled input and write through a temporary name.
+Their tests are tests/datasheet/test_datasheet.py (`make datasheet-tests`).
+
 ### Predictions
 
 `magpie compare` predicts at the sizes of the committed sized description, never sizing afresh, and holds each figure against the row that records it. A figure outside its tolerance must stand on signoff/pending as a `predict:` row. The command exits with status 2 on an unlisted miss, on a listed row that agrees again and on a missing or garbled figure.
@@ -455,6 +495,7 @@ schematic, and holds Ron on the schematic against a direct operating point of th
 | mim_spacing_cut | CAPM_SPACE cut from 0.84 to 0.7 µm, below capm.2a | drc (capm.2a) |
 | boot_cap_shrunk | the boost capacitor in the committed sized description cut from 2 x 2 plates of 11 µm to one plate of 6 µm | boot_ron_low_supply (ss, 100 °C, 2.5 V), Ron past 500 Ω |
 | hold_nodes_shorted | a met2 strap below the block joins VH1 and VH2 in the layout only | lvs, "the ports VH1 and VH2 are shorted" |
+| pnp_four_units_slope | the committed sized description places four Q2 units, so both views agree and LVS matches | fe_slope_typical (tt, 3.3 V), the window of slope, 0.3058 mV/°C |
 | hold_nodes_shorted_both | the same strap with a met3 resistor of 1 x 1.5 µm in it, which the netlist lists too, so LVS matches | fe_sample_error_typical (tt, 27 °C, 2.5 V), the limit of sample_error; not caught in signoff, because Magic's resistance extraction crashes on the patched block (signoff/pending), so `make schematic-faults` runs the row on the patched schematic, where it reads 109.2 mV |
 
 Every fault is rebuilt in signoff's copy with `make views`.
