@@ -62,6 +62,15 @@ empty ``HOME`` and so a fresh cargo registry.
      - 3047 s user, 90 s system
      - the same as at e864f7e, with two tests of the schematic fault script added (62 bench tests in
        310 s), notes and signoff/pending; spec took 906 s and the faults 173 s
+   * - 2026-12-23
+     - 2fda11d
+     - 33 min 6 s
+     - 3405 s user, 55 s system
+     - the same, and the linearity bench: its 23 self-tests (85 bench tests in 341 s), the 19 tests
+       of the datasheet scripts, and in spec the 9 extracted linearity runs, each five transients in
+       one ngspice process and 57 to 73 s on one core, so spec took 1078 s. Eight planted faults took
+       204 s. pnp_four_units_slope among them took 51 s: 13 s to rebuild the tool and the views, 5 s
+       of extraction and 33 s for its one linearity run at tt and 3.3 V
 
 One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
@@ -80,5 +89,8 @@ third and fourth each with a new empty ``HOME``, with::
 
     env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp/cihome CI=true RUSTUP_HOME=/root/.rustup \
         PDK_ROOT=/opt/pdk bash -c 'time taskset -c 0,1 bash .ci/run'
+
+The run at 2fda11d was made the same way, in a new clone beside ``../shared`` with a new empty
+``HOME``, while the other cores of the machine were idle.
 
 The tables take 91 s of the second run on two cores and about 380 MB in build/gmid.

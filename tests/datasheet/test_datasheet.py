@@ -75,9 +75,21 @@ class Table(unittest.TestCase):
         self.assertIn("     - 1.25x", text)
         self.assertIn("run X", text.splitlines()[0])
 
+    def test_not_measured(self):
+        text = row_table.list_table(row_table.rows(table("| Noise | at most 179 |  | uV |  |  |  | not measured (stretch) |")), "run X")
+        self.assertIn("     - not measured (stretch)", text)
+        self.assertNotIn("x\n", text)
+
+    def test_no_limit_gives_the_range(self):
+        text = row_table.list_table(row_table.rows(table("| dVEB | no limit | 99.288 | mV | tt vdd=2.5 | 99.235 | 99.336 | measured (stretch) |")), "run X")
+        self.assertIn("     - 99.235 to 99.336", text)
+        self.assertNotIn("tt vdd=2.5", text)
+
     def test_garbled(self):
         for text in ("", HEADER, "| Row | Limit |\n|---|---|\n| a | b |\n", table("| Ron | at most 500 | 469.1 | Ohm |"),
-                     table("| Ron | at most 500 | failed | Ohm | ss | 1 | 2 | met |"), table("Ron at most 500")):
+                     table("| Ron | at most 500 | failed | Ohm | ss | 1 | 2 | met |"), table("Ron at most 500"),
+                     table("| Ron | at most 500 |  | Ohm |  |  |  | met |"),
+                     table("| Ron | at most 500 | 400 | Ohm | ss | 1 | 400 | not measured |")):
             with self.subTest(text=text), self.assertRaises(row_table.TableError):
                 row_table.rows(text)
 

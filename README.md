@@ -316,9 +316,9 @@ a 1 µA reference.
 | Droop over 8 µs, ff, 100 °C | 0.0153 to 0.0154 mV (limit 0.1 mV) | the same run, row droop |
 | σ of sampled ΔVEB at tt, 27 °C, 2.5 V, extracted front end | 0.468 °C over 40 fixed seeds (limit 0.6666 °C), every seed passing (yield 1) | the same run, rows mismatch and yield |
 | Turn-off margin, gate below 0.2 V to PE through VDD/2 | 8.09 to 22.9 ns, least at ff, 0 °C, 3.6 V (own limit 0.5 ns) | the same run, row fe_turnoff_margin |
-| Straight-line residual of sampled ΔVEB over 0 to 100 °C, extracted front end | 0.0468 to 0.0642 °C over tt, ss, ff and 2.5 to 3.6 V, worst at ff, 3.6 V (limit 0.3 °C) | `signoff sim signoff/magpie.toml linearity -j 5 --corner tt,ss,ff --at vdd=2.5,3.3,3.6` (now `make linearity-study`) on 8735d29 with benches/linearity.sp added, 2026-12-23 |
-| Slope of sampled ΔVEB over 0 to 100 °C, extracted front end | 0.36622 to 0.36644 mV/°C over the same nine points (window 0.3441 to 0.3727) | the same run |
-| Slope with four Q2 units (pnp_four_units_slope) | 0.3058 mV/°C at tt, 3.3 V, a sixth below 0.3666, as ln 32/ln 64 gives | `signoff sim signoff/magpie.toml linearity --corner tt --at vdd=3.3` in a patched copy, 2026-12-23 |
+| Straight-line residual of sampled ΔVEB over 0 to 100 °C, extracted front end | 0.0468 to 0.0642 °C over tt, ss, ff and 2.5 to 3.6 V, worst at ff, 3.6 V (limit 0.3 °C) | `signoff run` in `.ci/run` at 2fda11d, row linearity; `make linearity-study` gave the same figures before that commit |
+| Slope of sampled ΔVEB over 0 to 100 °C, extracted front end | 0.36622 to 0.36644 mV/°C over the same nine points (window 0.3441 to 0.3727) | the same run, row slope |
+| Slope with four Q2 units (pnp_four_units_slope) | 0.3058 mV/°C at tt, 3.3 V, a sixth below the 0.3663 of the block, as ln 32/ln 64 gives | the same run, faults, row fe_slope_typical |
 | Area of magpie_frontend | 42004 µm² (305.92 x 137.305 µm), against the 10,000 µm² stretch row | the same run |
 | One extracted track run on one core | 15.5 s with the KLU solver (tt, 27 °C, 2.5 V, 9569 wiring resistors) | `ngspice -b run.sp` in signoff's run folder of that point, 2026-12-23 |
 | The same transient with and without KLU | 11.6 s and 62.5 s at ss, 100 °C, 2.5 V | a timing deck with the extracted netlist and the same clock, 12.4 µs and 10 ns maximum step, run outside signoff, 2026-12-23 |
