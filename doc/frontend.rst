@@ -71,7 +71,7 @@ pulled to VSS before its boost capacitor leaves the emitter, and both hold nodes
 for the 8 µs of hold. The block buffers CLK itself, so one clock pin with ordinary edges is enough
 (the benches use 5 ns). The hold voltages are read 200 ns after the falling edge, when the turn-off
 sequence has settled at every corner. The static current is 10 µA from the bias and the reference
-branch, and the clock logic adds about 1 µA at 100 kS/s.
+branch, and the clock logic adds 0.4 to 1.1 µA at 100 kS/s.
 
 The benches start the hold nodes near their final value, and every figure below is taken from the
 second sample. How many samples the block needs after power-up, with the hold nodes far from their
@@ -110,8 +110,8 @@ The plot and the table of rows below are drawn by ``make datasheet`` from the si
 Rows
 ----
 
-Every row of the signoff configuration, with its worst figure over corners, supplies and
-temperatures, the point where it is worst and the margin against its limit (limit over figure for a
+The table holds every row of the signoff configuration with its worst figure over corners, supplies
+and temperatures, the point where it is worst and the margin against its limit (limit over figure for a
 ceiling, figure over limit for a floor, the smaller of the two for a window). Rows without a limit
 record figures for the tool's predictions. The rows of the sub-cells are included.
 

@@ -105,7 +105,7 @@ def render(layout, top, lyp, width):
 
 
 def with_comment(png, text):
-    # KLayout writes no text chunks, so the comment is placed after IHDR by hand.
+    # KLayout writes no text chunks, so the comment chunk is inserted after IHDR.
     if png[:8] != PNG_SIGNATURE:
         raise PictureError("KLayout returned no PNG data")
     (length,) = struct.unpack(">I", png[8:12])

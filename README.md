@@ -458,7 +458,7 @@ values. A thermometer (a B-source of `temper`) reads the temperature of each run
 A run in which an emitter leaves 0.2 to 1.2 V, IREF leaves the rails, a probed net or measure fails
 or a transient does not run at its temperature prints an error line and no figures. The self-test
 (tests/benches/test_linearity.py) runs a stand-in front end whose ΔVEB is a cubic in temperature,
-with the slope and residual worked by hand, the largest deviation at either end, residuals just past
+with the slope and residual in closed form, the largest deviation at either end, residuals just past
 and inside 0.3 °C, slopes just outside and inside each edge of the window, a sampled offset at 100 °C
 only, and void and garbled runs, among them a sweep whose temperature does not follow `option temp`.
 On the schematic it halves the step (DR-2) and holds the 0 and 100 °C figures against separate track
