@@ -71,6 +71,14 @@ empty ``HOME`` and so a fresh cargo registry.
        one ngspice process and 57 to 73 s on one core, so spec took 1078 s. Eight planted faults took
        204 s. pnp_four_units_slope among them took 51 s: 13 s to rebuild the tool and the views, 5 s
        of extraction and 33 s for its one linearity run at tt and 3.3 V
+   * - 2026-12-23
+     - 68a65ee
+     - 40 min 22 s
+     - 4258 s user, 64 s system
+     - the same as at 2fda11d, with the datasheet and its scripts' tests (21 tests) changed. Every
+       ngspice run took longer than in the run at 2fda11d, whose benches and cells were the same
+       (linearity 76 to 117 s, track 15 to 29 s against about 13 s), for a reason not looked into,
+       so spec took 1433 s and the faults 252 s. The run still ends 20 minutes inside the hour, and no bench was shortened
 
 One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
@@ -90,7 +98,7 @@ third and fourth each with a new empty ``HOME``, with::
     env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp/cihome CI=true RUSTUP_HOME=/root/.rustup \
         PDK_ROOT=/opt/pdk bash -c 'time taskset -c 0,1 bash .ci/run'
 
-The run at 2fda11d was made the same way, in a new clone beside ``../shared`` with a new empty
-``HOME``, while the other cores of the machine were idle.
+The runs at 2fda11d and 68a65ee were made the same way, each in a new clone beside ``../shared``
+with a new empty ``HOME``, while the other cores of the machine were idle.
 
 The tables take 91 s of the second run on two cores and about 380 MB in build/gmid.
