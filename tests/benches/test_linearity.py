@@ -2,7 +2,7 @@ import sys
 import unittest
 
 from tests.benches import bench, test_track
-from tests.benches.bench import KIT_LIBRARY, ROOT
+from tests.benches.bench import ROOT
 
 BENCH = ROOT / "benches" / "linearity.sp"
 TEMPERATURES = (0, 25, 50, 75, 100)
@@ -26,17 +26,9 @@ RESIDUAL_TOLERANCE = 1e-5  # degC
 
 
 def deck(circuit, vdd=3.3, corner="tt", step=None, models=True, params="", bench_edit=None):
-    """The bench on the circuit text, with what signoff would add: models, corner and supply."""
-    title, rest = BENCH.read_text().split("\n", 1)
-    rest = rest.replace(".param vdd=3.3", f".param vdd={vdd}")
-    edits = [bench_edit] if bench_edit else []
-    if step:
-        edits.append((test_track.STEP, f"tran 1n 12.4u 0 {step}"))
-    for old, new in edits:
-        assert old in rest, f"the bench has no line {old!r}"
-        rest = rest.replace(old, new)
-    header = [f".lib {KIT_LIBRARY} {corner}"] if models else []
-    return "\n".join([title, *header, ".option reltol=1e-5 klu", circuit, params, rest])
+    """The linearity bench on the circuit text, as test_track.deck builds it."""
+    return test_track.deck(circuit, vdd, corner, step=step, models=models, params=params, bench=BENCH,
+                           edits=[bench_edit] if bench_edit else [])
 
 
 def standin(params="", edits=(), bench_edit=None):

@@ -22,13 +22,17 @@ DROOP_LIMIT = 0.1  # mV
 MARGIN_LIMIT = 0.5  # ns
 
 
-def deck(circuit, vdd=3.3, corner="tt", temp=27, step=None, models=True, params=""):
-    """The bench on the circuit text, with what signoff would add: models, corner, temperature, supply."""
-    title, rest = BENCH.read_text().split("\n", 1)
+def deck(circuit, vdd=3.3, corner="tt", temp=27, step=None, models=True, params="", bench=BENCH, edits=()):
+    """A bench on the circuit text, with what signoff would add: models, corner, temperature, supply.
+    edits are (old, new) lines of the bench's own text."""
+    title, rest = bench.read_text().split("\n", 1)
     rest = rest.replace(".param vdd=3.3", f".param vdd={vdd}")
+    edits = list(edits)
     if step:
-        assert STEP in rest, "the bench's transient line changed"
-        rest = rest.replace(STEP, f"tran 1n 12.4u 0 {step}")
+        edits.append((STEP, f"tran 1n 12.4u 0 {step}"))
+    for old, new in edits:
+        assert old in rest, f"the bench has no line {old!r}"
+        rest = rest.replace(old, new)
     header = [f".lib {KIT_LIBRARY} {corner}"] if models else []
     return "\n".join([title, *header, ".option reltol=1e-5 klu", f".temp {temp}", circuit, params, rest])
 
