@@ -84,8 +84,8 @@ One converged track run on the extracted front end (12.4 µs of transient, 10 ns
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
 library (tt, 27 °C, 2.5 V, ``ngspice -b run.sp`` in signoff's run folder, 2026-12-23). The KLU solver
 set in ``[spice] options`` makes this possible: the same run with ngspice's default solver took 62 s
-at ss, 100 °C, 2.5 V. The plan's estimate of 30 s per track run and 51 minutes in all is therefore
-replaced by the measured 29 min 26 s, so no bench had to be shortened.
+at ss, 100 °C, 2.5 V. An estimate of 30 s per track run and 51 minutes in all, made before the
+front end was drawn, is therefore replaced by the measured 29 min 26 s, so no bench had to be shortened.
 
 The command of the first run was::
 

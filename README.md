@@ -118,8 +118,8 @@ The capacitance of one plate is the kit's ca·(W + dw)·(L + dw) (models_capacit
 | magpie_hold_cap | 5.0 pF | 6 x 4 | 5.221 pF | 5.967 pF |
 | magpie_emitter_cap | 5.0 pF | 6 x 4 | 5.221 pF | 5.967 pF |
 
-The hold target is 5 pF rather than the plan's 2.5 pF, because the sampled error of the switch pair
-falls with the hold capacitance (doc/boot_switch.rst).
+The hold target is 5 pF, twice the 2.5 pF of the first sizing, because the sampled error of the switch
+pair falls with the hold capacitance (doc/boot_switch.rst).
 
 The netlist lists one kit device per plate (`XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=11 l=11`), top plate first, as Magic extracts it. Magic gives w along x and l along y, so a unit's width is drawn along x. netgen merges the parallel plates and compares their area. Both cells are extracted with parasitics = "c", because Magic's resistance extraction is not run on cells without a MOS device.
 
