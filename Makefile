@@ -2,14 +2,15 @@ MAGPIE := target/release/magpie
 PYTHON_EXE ?= /opt/eda/bin/python3
 VIEWS := build/views
 GMID := build/gmid
-DESIGNS := frontend
+DESIGNS := frontend tg_sampler
 # Cells that hold transistors or PNPs. The MiM capacitor cells are left out because they hold no
 # device that needs a guard ring, and the check refuses a cell in which it finds none.
-GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair magpie_frontend
+GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair magpie_frontend \
+	magpie_tg_sampler
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
 	mismatch-study pair-study track-study schematic-faults frontend-picture \
-	datasheet datasheet-tests linearity-study
+	datasheet datasheet-tests linearity-study compare-tg-schematic
 
 all: views signoff
 
@@ -52,10 +53,19 @@ signoff: views
 
 # PREDICTIONS
 predict: $(MAGPIE) $(GMID)/manifest.txt
-	$(MAGPIE) predict designs/frontend.sized.toml
+	for design in $(DESIGNS); do $(MAGPIE) predict designs/$$design.sized.toml || exit 2; done
 
+# Both blocks are compared before the target fails.
 compare: $(MAGPIE) $(GMID)/manifest.txt
-	$(MAGPIE) compare designs/frontend.sized.toml --values build/signoff/magpie/spec/values.csv
+	status=0; for design in $(DESIGNS); do \
+		$(MAGPIE) compare designs/$$design.sized.toml --values build/signoff/magpie/spec/values.csv || status=1; \
+	done; exit $$status
+
+# The TG sampler's Ron on its schematic at three points, without a signoff run; the planted
+# ron_prediction_doubled runs it.
+compare-tg-schematic: views
+	$(MAGPIE) compare designs/tg_sampler.sized.toml --schematic --rows tg_ron --corner tt,ss,ff --temp 27 --vdd 2.5 \
+		--out build/compare_tg --jobs 1
 
 # STUDIES
 # Not part of CI: 300 mismatch samples of the DC core on its schematic, for doc/dveb_core.rst.
@@ -73,7 +83,7 @@ guard-ring-tests: views
 bench-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
 		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track \
-		tests.benches.test_linearity tests.faults.test_schematic_fault
+		tests.benches.test_linearity tests.benches.test_tg_track tests.benches.test_tg_pair tests.faults.test_schematic_fault
 
 datasheet-tests:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.datasheet.test_datasheet

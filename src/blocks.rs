@@ -1,6 +1,6 @@
-use crate::description::{Capacitor, Sized};
+use crate::description::{Capacitor, Sized, TgSized};
 use crate::layout::geometry::Library;
-use crate::layout::{array, bias, boot, core, frontend as top_cell, pair};
+use crate::layout::{array, bias, boot, core, frontend as top_cell, pair, tg};
 use crate::netlist;
 
 /// Everything that `magpie views` writes for one cell.
@@ -72,6 +72,17 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         pair,
         whole,
     ]
+}
+
+/// The transmission-gate sampler, one cell.
+pub fn tg_sampler(sized: &TgSized, source: &str) -> Vec<CellViews> {
+    vec![CellViews {
+        name: sized.block.name.clone(),
+        library: tg::draw(sized),
+        spice: netlist::tg::tg_sampler(sized).to_spice(source),
+        ground: vec!["VSS"],
+        power: vec!["VDD"],
+    }]
 }
 
 pub fn switch_pair(sized: &Sized, boot: &Library, hold: &Library, emitter: &Library, source: &str) -> CellViews {

@@ -247,11 +247,24 @@ fn predict_and_compare_refuse_a_wrong_density_ratio() {
 }
 
 // COMPARE
-fn compare_with(name: &str, values: &str, pending: &str) -> Output {
+/// compare on values and pending text, with the views drawn from the committed sized description and
+/// each (old, new) edit made to the drawn netlist `cell`.
+fn compare_drawn(name: &str, values: Option<&str>, pending: &str, cell: &str, edits: &[(&str, &str)]) -> Output {
     let out = scratch(name);
+    let drawn = magpie(&["views", committed_sized().to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(drawn.status.success(), "{}", String::from_utf8_lossy(&drawn.stderr));
+    let netlist = out.join(format!("cells/{cell}.spice"));
+    let mut text = fs::read_to_string(&netlist).unwrap();
+    for (old, new) in edits {
+        assert!(text.contains(old), "{cell} has no {old}");
+        text = text.replacen(old, new, 1);
+    }
+    fs::write(&netlist, text).unwrap();
     let values_path = out.join("values.csv");
     let pending_path = out.join("pending");
-    fs::write(&values_path, values).unwrap();
+    if let Some(values) = values {
+        fs::write(&values_path, values).unwrap();
+    }
     fs::write(&pending_path, pending).unwrap();
     let tables = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid");
     let output = magpie(&[
@@ -263,9 +276,38 @@ fn compare_with(name: &str, values: &str, pending: &str) -> Output {
         pending_path.to_str().unwrap(),
         "--gmid",
         tables.to_str().unwrap(),
+        "--cells",
+        out.join("cells").to_str().unwrap(),
     ]);
     fs::remove_dir_all(out).unwrap();
     output
+}
+
+fn compare_with(name: &str, values: &str, pending: &str) -> Output {
+    compare_drawn(name, Some(values), pending, "magpie_frontend", &[])
+}
+
+#[test]
+fn compare_without_a_values_file_fails() {
+    let output = compare_drawn("compare-no-values", None, "", "magpie_frontend", &[]);
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{error}");
+    assert!(error.contains("cannot read") && error.contains("values.csv"), "{error}");
+}
+
+#[test]
+fn compare_refuses_a_netlist_of_other_sizes() {
+    // the first finger of the boot switch one step wider than the committed sized description says
+    let values = "row,where,value,unit,netlist\n";
+    let sized = fs::read_to_string(committed_sized()).unwrap();
+    let width: i64 = sized.lines().find_map(|line| line.strip_prefix("switch_finger_width_nm = ")).unwrap().parse().unwrap();
+    let micrometres = |nm: i64| format!("w={}", (nm as f64 / 1000.0));
+    let old = format!("VSS sky130_fd_pr__nfet_g5v0d10v5 {} ", micrometres(width));
+    let new = format!("VSS sky130_fd_pr__nfet_g5v0d10v5 {} ", micrometres(width + 5));
+    let output = compare_drawn("compare-other-sizes", Some(values), "", "magpie_boot_switch", &[(&old, &new)]);
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{error}");
+    assert!(error.contains("magpie_boot_switch.spice was not drawn from the sizes of magpie_frontend"), "{error}");
 }
 
 #[test]

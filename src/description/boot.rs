@@ -114,7 +114,7 @@ impl Boot {
 }
 
 // CHECKS
-fn check_finger(name: &str, width: i64, length: i64) -> Result<(), DescriptionError> {
+pub(crate) fn check_finger(name: &str, width: i64, length: i64) -> Result<(), DescriptionError> {
     lengths_on_grid(&[(name, width), (name, length)])?;
     if width < NARROWEST {
         return fail(format!("{name} is {width} nm wide, below the {NARROWEST} nm that the generator draws"));

@@ -10,6 +10,7 @@ pub mod capacitors;
 pub mod core;
 pub mod frontend;
 pub mod pair;
+pub mod tg;
 
 pub use array::{density_ratio, PnpArray, PnpChoice, PNP_DEVICES};
 pub use bias::{Bias, BiasChoice};
@@ -18,6 +19,7 @@ pub use capacitors::{Capacitor, CapacitorChoice};
 pub use core::{Core, CoreChoice};
 pub use frontend::{Frontend, FrontendChoice};
 pub use pair::{Pair, PairChoice};
+pub use tg::{TgDescription, TgSized};
 
 pub const KIT: &str = "sky130";
 pub const GRID_NM: i64 = 5;
@@ -103,6 +105,60 @@ pub fn load_sized(path: &Path) -> Result<Sized, DescriptionError> {
     Ok(sized)
 }
 
+/// A description of either block; a [tg] table marks the transmission-gate sampler.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Design {
+    Frontend(Description),
+    Tg(TgDescription),
+}
+
+/// A sized description of either block.
+#[derive(Debug, Clone, PartialEq)]
+pub enum SizedDesign {
+    Frontend(Sized),
+    Tg(TgSized),
+}
+
+impl SizedDesign {
+    pub fn name(&self) -> &str {
+        match self {
+            SizedDesign::Frontend(sized) => &sized.block.name,
+            SizedDesign::Tg(sized) => &sized.block.name,
+        }
+    }
+}
+
+fn is_tg(path: &Path, text: &str) -> Result<bool, DescriptionError> {
+    let table: toml::Table = parse(path, text)?;
+    Ok(table.contains_key("tg"))
+}
+
+pub fn load_design(path: &Path) -> Result<Design, DescriptionError> {
+    let text = read(path)?;
+    if is_tg(path, &text)? {
+        let description: TgDescription = parse(path, &text)?;
+        description.validate()?;
+        Ok(Design::Tg(description))
+    } else {
+        let description: Description = parse(path, &text)?;
+        description.validate()?;
+        Ok(Design::Frontend(description))
+    }
+}
+
+pub fn load_sized_design(path: &Path) -> Result<SizedDesign, DescriptionError> {
+    let text = read(path)?;
+    if is_tg(path, &text)? {
+        let sized: TgSized = parse(path, &text)?;
+        sized.validate()?;
+        Ok(SizedDesign::Tg(sized))
+    } else {
+        let sized: Sized = parse(path, &text)?;
+        sized.validate()?;
+        Ok(SizedDesign::Frontend(sized))
+    }
+}
+
 fn read(path: &Path) -> Result<String, DescriptionError> {
     std::fs::read_to_string(path)
         .or_else(|error| fail(format!("{}: cannot read: {error}", path.display())))
@@ -158,7 +214,7 @@ pub(crate) fn derived(name: &str, found: f64, given: f64, source: &str) -> Resul
     }
 }
 
-fn check_kit(kit: &str) -> Result<(), DescriptionError> {
+pub(crate) fn check_kit(kit: &str) -> Result<(), DescriptionError> {
     if kit != KIT {
         return fail(format!("kit \"{kit}\" is not supported, only \"{KIT}\""));
     }
@@ -175,22 +231,28 @@ pub(crate) fn check_name(what: &str, name: &str) -> Result<(), DescriptionError>
     Ok(())
 }
 
+/// Supply and temperature ranges of a description's requirements.
+pub(crate) fn check_ranges(supply_min: f64, supply_max: f64, temp_min: f64, temp_max: f64) -> Result<(), DescriptionError> {
+    positive("supply_min_v", supply_min)?;
+    positive("supply_max_v", supply_max)?;
+    if supply_min >= supply_max {
+        return fail("supply_min_v must lie below supply_max_v");
+    }
+    if !(temp_min < temp_max) {
+        return fail("temp_min_c must lie below temp_max_c");
+    }
+    Ok(())
+}
+
 impl Description {
     pub fn validate(&self) -> Result<(), DescriptionError> {
         check_kit(&self.block.kit)?;
         check_name("block name", &self.block.name)?;
 
         let requirements = &self.requirements;
-        positive("supply_min_v", requirements.supply_min_v)?;
-        positive("supply_max_v", requirements.supply_max_v)?;
+        check_ranges(requirements.supply_min_v, requirements.supply_max_v, requirements.temp_min_c, requirements.temp_max_c)?;
         positive("sample_rate_hz", requirements.sample_rate_hz)?;
         positive("published_swing_mv", requirements.published_swing_mv)?;
-        if requirements.supply_min_v >= requirements.supply_max_v {
-            return fail("supply_min_v must lie below supply_max_v");
-        }
-        if !(requirements.temp_min_c < requirements.temp_max_c) {
-            return fail("temp_min_c must lie below temp_max_c");
-        }
         self.pnp.validate()?;
         self.bias.validate()?;
         self.core.validate()?;

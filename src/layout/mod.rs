@@ -9,5 +9,6 @@ pub mod mos;
 pub mod pair;
 pub mod pnp;
 pub mod rules;
+pub mod tg;
 
 pub use geometry::{Cell, Instance, Label, Layer, Orientation, Rect};

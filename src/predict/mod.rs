@@ -1,3 +1,5 @@
+pub mod tg;
+
 use anyhow::{Context, Result};
 
 use crate::description::boot::Boot;

@@ -1,3 +1,5 @@
+pub mod tg;
+
 use anyhow::{bail, Result};
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
@@ -23,7 +25,7 @@ const BOOT_CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 const WIDTH_STEP_NM: i64 = 50;
 
 /// Every capacitor meets its target at the low MiM corner, which the ss and ff corners load.
-const CAPACITOR_CORNER: MimCorner = MIM_LOW;
+pub(crate) const CAPACITOR_CORNER: MimCorner = MIM_LOW;
 
 /// Most unit plates in one capacitor.
 const MOST_UNITS: u32 = 1024;

@@ -1,10 +1,15 @@
 use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use crate::description::Sized;
+pub mod schematic;
+
+use crate::blocks;
+use crate::description::{Sized, SizedDesign, TgSized};
 use crate::gmid::Tables;
-use crate::predict::{boot_ron, dc_dveb, finger_point, pnp_sigma, sigma_parts, CoreCurrents};
+use crate::predict::tg::{pair_sample, tg_ron};
+use crate::predict::{boost_capacitance, boot_point, boot_ron, dc_dveb, emitters, finger_point, mim_corner, pnp_sigma, sigma_parts, CoreCurrents};
 
 /// Corners and temperatures at which the DC core's ΔVEB is compared.
 pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
@@ -17,6 +22,14 @@ pub const SWING_TOLERANCE: f64 = 0.01;
 /// The sigma of 40 samples scatters by 1/sqrt(78), 11 %, so 25 % is 2.2 of its standard deviations.
 pub const SIGMA_TOLERANCE: f64 = 0.25;
 pub const RON_TOLERANCE: f64 = 0.10;
+pub const SAMPLED_TOLERANCE: f64 = 0.005;
+
+/// Inputs of benches/tg_track.sp, which prints the largest Ron over them.
+pub const TG_TRACK_INPUTS: [f64; 3] = [0.4, 0.65, 0.9];
+
+/// Corners of the tg_pair rows, at 27 C and 2.5 V.
+pub const TG_PAIR_CELSIUS: f64 = 27.0;
+pub const TG_PAIR_VDD: f64 = 2.5;
 
 /// Supplies of the specification, at which the boot switch's Ron is compared.
 pub const SUPPLIES: [f64; 3] = [2.5, 3.3, 3.6];
@@ -24,12 +37,33 @@ pub const SUPPLIES: [f64; 3] = [2.5, 3.3, 3.6];
 /// One predicted figure, held against one row of spec/values.csv at one point.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Prediction {
-    pub key: String,     // predict:... on signoff/pending
-    pub row: String,     // the row in values.csv
-    pub points: Vec<String>, // its where column; two points are subtracted (a swing: last minus first)
+    pub key: String,          // predict:... on signoff/pending
+    pub figures: Vec<Figure>, // one, or two that are subtracted (a swing: last minus first)
     pub value: f64,
     pub tolerance: f64, // relative
     pub unit: &'static str,
+}
+
+/// A row of values.csv at one point (its where column).
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Figure {
+    pub row: String,
+    pub point: String,
+}
+
+pub fn figure(row: &str, point: String) -> Vec<Figure> {
+    vec![Figure { row: row.into(), point }]
+}
+
+/// Two figures, the second less the first.
+pub fn swing(first_row: &str, first: String, last_row: &str, last: String) -> Vec<Figure> {
+    vec![Figure { row: first_row.into(), point: first }, Figure { row: last_row.into(), point: last }]
+}
+
+impl Prediction {
+    pub fn points(&self) -> String {
+        self.figures.iter().map(|figure| format!("{} at {}", figure.row, figure.point)).collect::<Vec<_>>().join(" to ")
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -61,8 +95,7 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
             by_temperature.push(value);
             predictions.push(Prediction {
                 key: format!("predict:core_dveb:{corner}_{celsius}C"),
-                row: "core_dveb".into(),
-                points: vec![point(corner, celsius)],
+                figures: figure("core_dveb", point(corner, celsius)),
                 value,
                 tolerance: DVEB_TOLERANCE,
                 unit: "mV",
@@ -71,8 +104,7 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
         let (first, last) = (TEMPERATURES[0], TEMPERATURES[TEMPERATURES.len() - 1]);
         predictions.push(Prediction {
             key: format!("predict:core_swing:{corner}"),
-            row: "core_dveb".into(),
-            points: vec![point(corner, first), point(corner, last)],
+            figures: swing("core_dveb", point(corner, first), "core_dveb", point(corner, last)),
             value: by_temperature[by_temperature.len() - 1] - by_temperature[0],
             tolerance: SWING_TOLERANCE,
             unit: "mV",
@@ -82,8 +114,7 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
     let sigma = sigma_parts(tables, "tt", 27.0, &bias.device, finger_um, bias.fingers_per_unit(), array, currents, pnp, 0.0)?;
     predictions.push(Prediction {
         key: "predict:core_sigma".into(),
-        row: "core_mismatch".into(),
-        points: vec!["tt temp=27 vdd=2.5, sigma of 40 samples".into()],
+        figures: figure("core_mismatch", "tt temp=27 vdd=2.5, sigma of 40 samples".into()),
         value: sigma.dc,
         tolerance: SIGMA_TOLERANCE,
         unit: "degC",
@@ -102,8 +133,7 @@ pub fn boot_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
                 let point = boot_ron(tables, &sized.boot, corner, celsius, vdd, currents)?;
                 predictions.push(Prediction {
                     key: format!("predict:boot_ron:{corner}_{celsius}C_{vdd}V"),
-                    row: "boot_ron".into(),
-                    points: vec![format!("{corner} temp={celsius} vdd={vdd}")],
+                    figures: figure("boot_ron", format!("{corner} temp={celsius} vdd={vdd}")),
                     value: point.ron,
                     tolerance: RON_TOLERANCE,
                     unit: "Ohm",
@@ -112,6 +142,130 @@ pub fn boot_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
         }
     }
     Ok(predictions)
+}
+
+fn at(corner: &str, celsius: f64, vdd: f64) -> String {
+    format!("{corner} temp={celsius} vdd={vdd}")
+}
+
+fn key_point(corner: &str, celsius: f64, vdd: f64) -> String {
+    format!("{corner}_{celsius}C_{vdd}V")
+}
+
+/// The front end's figures of the track and linearity benches: each switch's Ron at its own emitter, sampled
+/// ΔVEB at every point and its swing from 0 to 100 C in the linearity sweep.
+pub fn frontend_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction>> {
+    let bias = &sized.bias;
+    let array = &sized.pnp_array;
+    let currents = CoreCurrents::new(bias.reference_current_ua * 1e-6, bias, array);
+    let finger_um = (bias.finger_width_nm as f64 / 1000.0, bias.finger_length_nm as f64 / 1000.0);
+    let boot = &sized.boot;
+    let mut predictions = Vec::new();
+    for corner in CORNERS {
+        let boost = boost_capacitance(boot, mim_corner(corner));
+        let mut by_temperature = Vec::new();
+        for celsius in TEMPERATURES {
+            let table = tables.mos(&boot.nfet, corner, celsius)?;
+            let (q1, q2) = emitters(tables, corner, celsius, currents)?;
+            let finger = finger_point(tables.mos(&bias.device, corner, celsius)?, finger_um.0, finger_um.1, currents.finger)?;
+            let dveb = 1e3 * dc_dveb(tables, corner, celsius, array.density_ratio, currents, finger)?;
+            by_temperature.push(dveb);
+            for vdd in SUPPLIES {
+                for (row, emitter) in [("fe_ron1", q1), ("fe_ron2", q2)] {
+                    predictions.push(Prediction {
+                        key: format!("predict:{row}:{}", key_point(corner, celsius, vdd)),
+                        figures: figure(row, at(corner, celsius, vdd)),
+                        value: boot_point(table, boot, boost, vdd, emitter)?.ron,
+                        tolerance: RON_TOLERANCE,
+                        unit: "Ohm",
+                    });
+                }
+                predictions.push(Prediction {
+                    key: format!("predict:fe_dveb:{}", key_point(corner, celsius, vdd)),
+                    figures: figure("fe_dveb", at(corner, celsius, vdd)),
+                    value: dveb,
+                    tolerance: DVEB_TOLERANCE,
+                    unit: "mV",
+                });
+            }
+        }
+        for vdd in SUPPLIES {
+            predictions.push(Prediction {
+                key: format!("predict:fe_swing:{corner}_{vdd}V"),
+                figures: swing("fe_sweep_dveb_0c", format!("{corner} vdd={vdd}"), "fe_sweep_dveb_100c", format!("{corner} vdd={vdd}")),
+                value: by_temperature[by_temperature.len() - 1] - by_temperature[0],
+                tolerance: SWING_TOLERANCE,
+                unit: "mV",
+            });
+        }
+    }
+    Ok(predictions)
+}
+
+/// The TG sampler's Ron at every point over the inputs of its bench, and the sampled and DC ΔVEB of two
+/// samplers on the PNP pair.
+pub fn tg_predictions(sized: &TgSized, tables: &Tables) -> Result<Vec<Prediction>> {
+    let mut predictions = Vec::new();
+    for corner in CORNERS {
+        for celsius in TEMPERATURES {
+            for vdd in SUPPLIES {
+                predictions.push(Prediction {
+                    key: format!("predict:tg_ron:{}", key_point(corner, celsius, vdd)),
+                    figures: figure("tg_ron", at(corner, celsius, vdd)),
+                    value: tg_ron(tables, &sized.tg, corner, celsius, vdd, &TG_TRACK_INPUTS)?.ron,
+                    tolerance: RON_TOLERANCE,
+                    unit: "Ohm",
+                });
+            }
+        }
+    }
+    for corner in CORNERS {
+        let sample = pair_sample(tables, &sized.tg, &sized.hold_cap, &sized.pair, corner, TG_PAIR_CELSIUS, TG_PAIR_VDD)?;
+        let point = key_point(corner, TG_PAIR_CELSIUS, TG_PAIR_VDD);
+        for (row, value) in [("tg_dc_dveb", sample.dc), ("tg_dveb", sample.sampled)] {
+            predictions.push(Prediction {
+                key: format!("predict:{row}:{point}"),
+                figures: figure(row, at(corner, TG_PAIR_CELSIUS, TG_PAIR_VDD)),
+                value: 1e3 * value,
+                tolerance: if row == "tg_dveb" { SAMPLED_TOLERANCE } else { DVEB_TOLERANCE },
+                unit: "mV",
+            });
+        }
+    }
+    Ok(predictions)
+}
+
+/// Every prediction of a block at the sizes of its sized description.
+pub fn predictions(sized: &SizedDesign, tables: &Tables) -> Result<Vec<Prediction>> {
+    match sized {
+        SizedDesign::Frontend(sized) => {
+            let mut predictions = core_predictions(sized, tables)?;
+            predictions.extend(boot_predictions(sized, tables)?);
+            predictions.extend(frontend_predictions(sized, tables)?);
+            Ok(predictions)
+        }
+        SizedDesign::Tg(sized) => tg_predictions(sized, tables),
+    }
+}
+
+/// The schematic netlists of `sized` against those in `cells`, line for line after the generated first line,
+/// so a prediction is never held against a netlist drawn from other sizes.
+pub fn check_drawn(sized: &SizedDesign, cells: &Path) -> Result<Vec<PathBuf>> {
+    let views = match sized {
+        SizedDesign::Frontend(sized) => blocks::frontend(sized, ""),
+        SizedDesign::Tg(sized) => blocks::tg_sampler(sized, ""),
+    };
+    let mut paths = Vec::new();
+    for view in views {
+        let path = cells.join(format!("{}.spice", view.name));
+        let drawn = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let body = |text: &str| text.lines().skip(1).map(str::to_string).collect::<Vec<_>>();
+        if body(&drawn) != body(&view.spice) {
+            bail!("{} was not drawn from the sizes of {}", path.display(), sized.name());
+        }
+        paths.push(path.canonicalize().with_context(|| format!("cannot resolve {}", path.display()))?);
+    }
+    Ok(paths)
 }
 
 /// Figures of spec/values.csv by (row, where). A line that does not parse is an error.
@@ -169,10 +323,10 @@ pub fn compare(predictions: &[Prediction], values: &BTreeMap<(String, String), f
     let mut outcomes = Vec::new();
     for prediction in predictions {
         let mut simulated = Vec::new();
-        for point in &prediction.points {
+        for Figure { row, point } in &prediction.figures {
             let value = values
-                .get(&(prediction.row.clone(), point.clone()))
-                .with_context(|| format!("no figure of row {} at {point} in the values file", prediction.row))?;
+                .get(&(row.clone(), point.clone()))
+                .with_context(|| format!("no figure of row {row} at {point} in the values file"))?;
             simulated.push(*value);
         }
         let simulated = match simulated.as_slice() {
@@ -184,6 +338,19 @@ pub fn compare(predictions: &[Prediction], values: &BTreeMap<(String, String), f
         outcomes.push(Outcome { prediction: prediction.clone(), simulated, agrees, listed: listed.contains(&prediction.key) });
     }
     Ok(outcomes)
+}
+
+/// The outcome farthest outside its tolerance, as a multiple of it; the first of equals.
+pub fn worst(outcomes: &[Outcome]) -> Option<(&Outcome, f64)> {
+    let mut worst: Option<(&Outcome, f64)> = None;
+    for outcome in outcomes {
+        let prediction = &outcome.prediction;
+        let ratio = (prediction.value - outcome.simulated).abs() / (prediction.tolerance * outcome.simulated.abs());
+        if worst.is_none_or(|(_, held)| ratio > held) {
+            worst = Some((outcome, ratio));
+        }
+    }
+    worst
 }
 
 /// One line per figure, and the errors that fail the command: an unlisted miss or a listed row that agrees.
@@ -218,7 +385,7 @@ pub fn report(outcomes: &[Outcome]) -> (Vec<String>, Vec<String>) {
                 prediction.unit,
                 outcome.simulated,
                 prediction.unit,
-                prediction.points.join(" to ")
+                prediction.points()
             )),
             _ => {}
         }
@@ -239,8 +406,7 @@ core_mismatch,\"tt temp=27 vdd=2.5, sigma of 40 samples\",0.40,degC,layout
     fn prediction(key: &str, row: &str, points: &[&str], value: f64, tolerance: f64) -> Prediction {
         Prediction {
             key: key.into(),
-            row: row.into(),
-            points: points.iter().map(|p| p.to_string()).collect(),
+            figures: points.iter().map(|point| Figure { row: row.into(), point: point.to_string() }).collect(),
             value,
             tolerance,
             unit: "mV",
@@ -309,6 +475,59 @@ core_mismatch,\"tt temp=27 vdd=2.5, sigma of 40 samples\",0.40,degC,layout
         assert!(read_values("row,where,value,unit,netlist\ncore_dveb,\"tt,1.0,mV,layout\n").is_err());
         assert!(read_values("row,where,value,unit,netlist\ncore_dveb,tt,nan,mV,layout\n").is_err());
         assert!(read_values("row,where,value,unit,netlist\ncore_dveb,tt,1,mV,layout\ncore_dveb,tt,2,mV,layout\n").is_err());
+    }
+
+    fn values_at(lines: &[(&str, &str, f64)]) -> BTreeMap<(String, String), f64> {
+        lines.iter().map(|(row, point, value)| ((row.to_string(), point.to_string()), *value)).collect()
+    }
+
+    #[test]
+    fn each_tolerance_at_its_edge() {
+        // Ron 10 % of 400 Ohm, sampled dVEB of the TG pair 0.5 % of 110 mV, swing 1 % of 36 mV
+        let values = values_at(&[("tg_ron", "ss temp=100 vdd=2.5", 400.0), ("tg_dveb", "tt temp=27 vdd=2.5", 110.0),
+            ("fe_sweep_dveb_0c", "tt vdd=2.5", 99.0), ("fe_sweep_dveb_100c", "tt vdd=2.5", 135.0)]);
+        let held = |row: &str, point: &str, value: f64, tolerance: f64| {
+            compare(&[prediction("predict:x", row, &[point], value, tolerance)], &values, &BTreeSet::new()).unwrap()[0].agrees
+        };
+        for (row, point, simulated, tolerance) in [("tg_ron", "ss temp=100 vdd=2.5", 400.0, RON_TOLERANCE), ("tg_dveb", "tt temp=27 vdd=2.5", 110.0, SAMPLED_TOLERANCE)] {
+            let edge = tolerance * simulated;
+            assert!(held(row, point, simulated + 0.99 * edge, tolerance), "{row} just inside above");
+            assert!(held(row, point, simulated - 0.99 * edge, tolerance), "{row} just inside below");
+            assert!(!held(row, point, simulated + 1.01 * edge, tolerance), "{row} just past above");
+            assert!(!held(row, point, simulated - 1.01 * edge, tolerance), "{row} just past below");
+        }
+        let swing_of = |value: f64| {
+            let figures = swing("fe_sweep_dveb_0c", "tt vdd=2.5".into(), "fe_sweep_dveb_100c", "tt vdd=2.5".into());
+            let prediction = Prediction { key: "predict:s".into(), figures, value, tolerance: SWING_TOLERANCE, unit: "mV" };
+            compare(&[prediction], &values, &BTreeSet::new()).unwrap()[0].clone()
+        };
+        assert_eq!(swing_of(36.0).simulated, 36.0);
+        assert!(swing_of(36.0 * 1.0099).agrees);
+        assert!(!swing_of(36.0 * 1.0101).agrees);
+        assert!(!swing_of(36.0 * 0.9899).agrees);
+    }
+
+    #[test]
+    fn worst_miss_in_either_order() {
+        let values = values_at(&[("tg_ron", "tt temp=0 vdd=2.5", 300.0), ("tg_ron", "ss temp=100 vdd=2.5", 400.0)]);
+        let small = prediction("predict:tg_ron:tt", "tg_ron", &["tt temp=0 vdd=2.5"], 336.0, RON_TOLERANCE); // 12 %
+        let large = prediction("predict:tg_ron:ss", "tg_ron", &["ss temp=100 vdd=2.5"], 480.0, RON_TOLERANCE); // 20 %
+        for order in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+            let outcomes = compare(&order, &values, &BTreeSet::new()).unwrap();
+            let (outcome, ratio) = worst(&outcomes).unwrap();
+            assert_eq!(outcome.prediction.key, "predict:tg_ron:ss");
+            assert!((ratio - 2.0).abs() < 1e-9, "{ratio}");
+            assert_eq!(report(&outcomes).1.len(), 2);
+        }
+        assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn missing_point_fails() {
+        let values = values_at(&[("tg_ron", "tt temp=0 vdd=2.5", 300.0)]);
+        let other_point = prediction("predict:x", "tg_ron", &["tt temp=0 vdd=3.3"], 300.0, RON_TOLERANCE);
+        let error = compare(&[other_point], &values, &BTreeSet::new()).unwrap_err().to_string();
+        assert!(error.contains("no figure of row tg_ron at tt temp=0 vdd=3.3"), "{error}");
     }
 
     #[test]

@@ -1,3 +1,5 @@
+pub mod tg;
+
 use std::collections::BTreeMap;
 
 use crate::description::bias::{DUMMY, OUT_Q1, OUT_Q2, REFERENCE};
@@ -59,7 +61,7 @@ pub fn pnp_array(array: &PnpArray) -> Subcircuit {
 }
 
 /// A length in nm as the kit writes it, in um without trailing zeros.
-fn micrometres(nanometres: i64) -> String {
+pub(crate) fn micrometres(nanometres: i64) -> String {
     let text = format!("{}.{:03}", nanometres / 1000, nanometres % 1000);
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
@@ -106,7 +108,7 @@ fn instance(name: &str, nets: &[&str], cell: &str) -> Instance {
 }
 
 /// One kit MiM device per unit plate, named prefix1, prefix2 and on, top plate first.
-fn mim_units(prefix: &str, plates: [&str; 2], width_nm: i64, length_nm: i64, units: u32) -> Vec<Instance> {
+pub(crate) fn mim_units(prefix: &str, plates: [&str; 2], width_nm: i64, length_nm: i64, units: u32) -> Vec<Instance> {
     (1..=units)
         .map(|index| Instance {
             name: format!("{prefix}{index}"),
