@@ -115,10 +115,11 @@ linearity-study: views
 		--out build/linearity_study | tee build/linearity_study.txt
 
 # PICTURES
-# Not part of CI: the layout of the front end as a small PNG for the datasheet, in the layer colours
+# Not part of CI: the layouts of the front end and the TG sampler as small PNGs for the datasheet, in the layer colours
 # of the PDK.
 frontend-picture: views
 	$(PYTHON_EXE) doc/layout_picture.py $(VIEWS)/gds/magpie_frontend.gds magpie_frontend doc/frontend_layout.png
+	$(PYTHON_EXE) doc/layout_picture.py $(VIEWS)/gds/magpie_tg_sampler.gds magpie_tg_sampler doc/tg_sampler_layout.png
 
 # Not part of CI: the plot of the linearity sweep and the table of rows in doc/frontend.rst, from the
 # last signoff run. RUN names that run in both files, and the plot needs matplotlib.

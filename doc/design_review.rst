@@ -129,8 +129,12 @@ it, and its part is not built yet.
      - Acceptance test not run
      - A bench with two sampler instances on the emitters of the PNP pair, with predicted and
        simulated ΔVEB and noise compared at stated tolerances.
-     - Not built yet. It stays on signoff/pending under ``predict:dveb``, ``predict:noise`` and
-       ``unbuilt:tg_sampler`` until the TG sampler part brings that bench.
+     - benches/tg_pair.sp places two ``magpie_tg_sampler`` on the kit PNP pair at 8 µA and 1 µA and
+       prints tg_dveb_mv, tg_dc_dveb_mv and tg_sample_error_mv, which the stretch rows tg_dveb,
+       tg_dc_dveb and tg_sample_error read at tt, ss and ff, 27 °C, 2.5 V. ``magpie compare`` holds
+       the predicted DC ΔVEB (within 0.13 % on the schematic) and sampled ΔVEB to them. The sampled
+       ΔVEB misses by 0.67 to 1.11 % and stands on signoff/pending as three ``predict:tg_dveb`` rows
+       (doc/tg_sampler.rst). The noise of the pair comes with the noise part (``predict:noise``).
 
 Review of the changed plan
 --------------------------
@@ -161,12 +165,14 @@ command's fault, spec-table and sim code, and showed the four faults below.
      - For the DC core, the stretch row core_dveb records DC ΔVEB at 0, 27 and 100 °C and
        core_mismatch its sigma. ``magpie compare`` fails on a missing figure and on a garbled values
        file (tests/cli.rs, ``compare_without_a_figure_fails`` and
-       ``compare_with_a_garbled_values_file_fails``, and the unit tests in src/compare.rs). The boot
+       ``compare_with_a_garbled_values_file_fails``, and the unit tests in src/compare/mod.rs). The boot
        switch's Ron, the larger of its two emitters as the tool predicts it, is compared at the 27
        points of the row boot_ron. The track bench prints ron1_ohm, ron2_ohm and dc_dveb_mv, and
        the stretch rows fe_ron1, fe_ron2, fe_dc_dveb and fe_dveb record them at all 27 points of the
-       front end, ready for ``magpie compare``, which does not read them yet (``predict:ron`` and
-       ``predict:dveb`` on signoff/pending). The linearity bench prints the sampled and the DC
+       front end, and ``magpie compare`` reads fe_ron1, fe_ron2 and fe_dveb there. Its Ron misses at
+       all 54 points by 11 to 17 % and stands on signoff/pending as ``predict:fe_ron*`` rows.
+       A values file without a point, and a compare without a values file, fail too (src/compare,
+       ``missing_point_fails``, and tests/cli.rs, ``compare_without_a_values_file_fails``). The linearity bench prints the sampled and the DC
        ΔVEB at 0, 25, 50, 75 and 100 °C, and the stretch rows fe_sweep_dveb_0c to
        fe_sweep_dveb_100c and fe_sweep_dc_dveb_0c to fe_sweep_dc_dveb_100c record them at the nine
        points of the linearity row, in the same runs.
@@ -190,6 +196,10 @@ command's fault, spec-table and sim code, and showed the four faults below.
      - Fault not caught
      - Compare predicts at the sizes of the sized description that drew the compared netlist and never
        sizes afresh.
-     - ``magpie compare`` reads the committed sized description and only predicts from it
-       (src/compare.rs, ``core_predictions``). The test with a sized description that differs from the
-       netlist and the ``ron_prediction_doubled`` fault come with the TG sampler.
+     - ``magpie compare`` reads the committed sized description, only predicts from it, and refuses a
+       netlist that was not drawn from it (tests/cli.rs, ``compare_refuses_a_netlist_of_other_sizes``,
+       one boot switch finger 5 nm wider). The planted ``ron_prediction_doubled`` doubles the TG's
+       predicted Ron in the tool; ``make views`` then sizes the gate afresh to about twice the width,
+       but the views and ``make compare-tg-schematic`` use the committed description, so the fault's
+       command fails on ``predict:tg_ron`` at tt, ss and ff, 27 °C, 2.5 V. Without the fault the
+       prediction agrees there within 0.7 %.

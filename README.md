@@ -194,6 +194,24 @@ E1 and E2 (on the emitter routes) and G1 and G2 (on the gate metal) are labelled
 text without pins, so a bench reaches them on the extracted block. The block is 305.9 by 137.3 µm.
 The MiM capacitors sit beside the devices, not over them, so the stretch area row is not met.
 
+## The transmission-gate sampler
+
+`magpie_tg_sampler` is a plain transmission gate onto its own hold capacitor, sized from
+designs/tg_sampler.toml (src/description/tg.rs, src/sizing/tg.rs, src/predict/tg.rs,
+src/netlist/tg.rs, src/layout/tg.rs). The sizing takes the narrowest nfet and pfet pair, in fingers of
+at most 5 µm, whose predicted Ron stays under 500/1.2 Ω at every corner, temperature, supply and input
+from 0.4 to 0.9 V, each device with its own body bias; the hold capacitor is the fewest plates above
+the kT/C bound. Its datasheet note, with the comparison against the boosted front end, is
+doc/tg_sampler.rst. benches/tg_track.sp measures Ron at 0.4, 0.65 and 0.9 V at the end of track, and
+benches/tg_pair.sp places two samplers on the kit PNP pair.
+
+| Port | Description |
+|---|---|
+| VDD, VSS | supply, 2.5 to 3.6 V |
+| CLK | high = track |
+| VIN | input, 0.4 to 0.9 V |
+| VH | held output |
+
 ## gm/ID and PNP tables
 
 `magpie size` reads its device figures from tables that `magpie gmid` builds with ngspice on the kit's
@@ -484,6 +502,17 @@ Their tests are tests/datasheet/test_datasheet.py (`make datasheet-tests`).
 | ΔVEB swing over 0 to 100 °C, each corner | core_dveb | 1 % |
 | σ of DC ΔVEB at tt, 27 °C, 2.5 V | core_mismatch | 25 % (our own, 2.2 standard deviations of a 40-sample σ) |
 | Ron of the boot switch, larger of the two emitters, at every corner, temperature and supply | boot_ron | 10 % |
+| Ron of each switch of the front end at its own emitter, every corner, temperature and supply | fe_ron1, fe_ron2 | 10 % |
+| Sampled ΔVEB of the front end, every point | fe_dveb | 0.5 % |
+| ΔVEB swing of the linearity sweep, 0 to 100 °C | fe_sweep_dveb_0c, fe_sweep_dveb_100c | 1 % |
+| Ron of the TG sampler, largest over the bench's inputs, every point | tg_ron | 10 % |
+| DC and sampled ΔVEB of two TG samplers on the PNP pair, tt, ss and ff at 27 °C, 2.5 V | tg_dc_dveb, tg_dveb | 0.5 % |
+
+Before it predicts, `magpie compare` draws the block's netlists from the sized description and refuses
+to go on when those in build/views/cells differ from them. With `--schematic` it runs each row's bench
+itself on the schematic cells with ngspice, at the points that `--corner`, `--temp` and `--vdd` leave,
+with the kit's model files of each corner as the signoff configuration names them
+(`make compare-tg-schematic`).
 
 ## Planted faults
 
@@ -496,6 +525,7 @@ Their tests are tests/datasheet/test_datasheet.py (`make datasheet-tests`).
 | boot_cap_shrunk | the boost capacitor in the committed sized description cut from 2 x 2 plates of 11 µm to one plate of 6 µm | boot_ron_low_supply (ss, 100 °C, 2.5 V), Ron past 500 Ω |
 | hold_nodes_shorted | a met2 strap below the block joins VH1 and VH2 in the layout only | lvs, "the ports VH1 and VH2 are shorted" |
 | pnp_four_units_slope | the committed sized description places four Q2 units, so both views agree and LVS matches | fe_slope_typical (tt, 3.3 V), the window of slope, 0.3058 mV/°C |
+| ron_prediction_doubled | the tool's Ron prediction of the TG doubled, so `make views` sizes the gate afresh to about twice the width while the views keep the committed sizes | `make compare-tg-schematic`, "predict:tg_ron" misses at tt, ss and ff, 27 °C, 2.5 V |
 | hold_nodes_shorted_both | the same strap with a met3 resistor of 1 x 1.5 µm in it, which the netlist lists too, so LVS matches | fe_sample_error_typical (tt, 27 °C, 2.5 V), the limit of sample_error; not caught in signoff, because Magic's resistance extraction crashes on the patched block (signoff/pending), so `make schematic-faults` runs the row on the patched schematic, where it reads 109.2 mV |
 
 Every fault is rebuilt in signoff's copy with `make views`.
