@@ -74,8 +74,24 @@ pub struct Outcome {
     pub listed: bool,
 }
 
+fn at(corner: &str, celsius: f64, vdd: f64) -> String {
+    format!("{corner} temp={celsius} vdd={vdd}")
+}
+
+fn key_point(corner: &str, celsius: f64, vdd: f64) -> String {
+    format!("{corner}_{celsius}C_{vdd}V")
+}
+
 fn point(corner: &str, celsius: f64) -> String {
-    format!("{corner} temp={celsius} vdd={COMPARE_VDD}")
+    at(corner, celsius, COMPARE_VDD)
+}
+
+/// DC ΔVEB of the core in mV at its mirror's operating point.
+fn core_dveb_mv(sized: &Sized, tables: &Tables, currents: CoreCurrents, corner: &str, celsius: f64) -> Result<f64> {
+    let bias = &sized.bias;
+    let table = tables.mos(&bias.device, corner, celsius)?;
+    let finger = finger_point(table, bias.finger_width_nm as f64 / 1000.0, bias.finger_length_nm as f64 / 1000.0, currents.finger)?;
+    Ok(1e3 * dc_dveb(tables, corner, celsius, sized.pnp_array.density_ratio, currents, finger)?)
 }
 
 /// The DC core's predictions at the sizes of `sized`; nothing is sized afresh here.
@@ -89,9 +105,7 @@ pub fn core_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
     for corner in CORNERS {
         let mut by_temperature = Vec::new();
         for celsius in TEMPERATURES {
-            let table = tables.mos(&bias.device, corner, celsius)?;
-            let finger = finger_point(table, finger_um.0, finger_um.1, currents.finger)?;
-            let value = 1e3 * dc_dveb(tables, corner, celsius, array.density_ratio, currents, finger)?;
+            let value = core_dveb_mv(sized, tables, currents, corner, celsius)?;
             by_temperature.push(value);
             predictions.push(Prediction {
                 key: format!("predict:core_dveb:{corner}_{celsius}C"),
@@ -132,8 +146,8 @@ pub fn boot_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
             for vdd in SUPPLIES {
                 let point = boot_ron(tables, &sized.boot, corner, celsius, vdd, currents)?;
                 predictions.push(Prediction {
-                    key: format!("predict:boot_ron:{corner}_{celsius}C_{vdd}V"),
-                    figures: figure("boot_ron", format!("{corner} temp={celsius} vdd={vdd}")),
+                    key: format!("predict:boot_ron:{}", key_point(corner, celsius, vdd)),
+                    figures: figure("boot_ron", at(corner, celsius, vdd)),
                     value: point.ron,
                     tolerance: RON_TOLERANCE,
                     unit: "Ohm",
@@ -144,21 +158,11 @@ pub fn boot_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction
     Ok(predictions)
 }
 
-fn at(corner: &str, celsius: f64, vdd: f64) -> String {
-    format!("{corner} temp={celsius} vdd={vdd}")
-}
-
-fn key_point(corner: &str, celsius: f64, vdd: f64) -> String {
-    format!("{corner}_{celsius}C_{vdd}V")
-}
-
 /// The front end's figures of the track and linearity benches: each switch's Ron at its own emitter, sampled
 /// ΔVEB at every point and its swing from 0 to 100 C in the linearity sweep.
 pub fn frontend_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction>> {
     let bias = &sized.bias;
-    let array = &sized.pnp_array;
-    let currents = CoreCurrents::new(bias.reference_current_ua * 1e-6, bias, array);
-    let finger_um = (bias.finger_width_nm as f64 / 1000.0, bias.finger_length_nm as f64 / 1000.0);
+    let currents = CoreCurrents::new(bias.reference_current_ua * 1e-6, bias, &sized.pnp_array);
     let boot = &sized.boot;
     let mut predictions = Vec::new();
     for corner in CORNERS {
@@ -167,8 +171,7 @@ pub fn frontend_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Predic
         for celsius in TEMPERATURES {
             let table = tables.mos(&boot.nfet, corner, celsius)?;
             let (q1, q2) = emitters(tables, corner, celsius, currents)?;
-            let finger = finger_point(tables.mos(&bias.device, corner, celsius)?, finger_um.0, finger_um.1, currents.finger)?;
-            let dveb = 1e3 * dc_dveb(tables, corner, celsius, array.density_ratio, currents, finger)?;
+            let dveb = core_dveb_mv(sized, tables, currents, corner, celsius)?;
             by_temperature.push(dveb);
             for vdd in SUPPLIES {
                 for (row, emitter) in [("fe_ron1", q1), ("fe_ron2", q2)] {

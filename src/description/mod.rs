@@ -92,17 +92,14 @@ pub struct Sized {
 
 // READING
 pub fn load(path: &Path) -> Result<Description, DescriptionError> {
-    let text = read(path)?;
-    let description: Description = parse(path, &text)?;
-    description.validate()?;
-    Ok(description)
+    checked(path, &read(path)?, Description::validate)
 }
 
-pub fn load_sized(path: &Path) -> Result<Sized, DescriptionError> {
-    let text = read(path)?;
-    let sized: Sized = parse(path, &text)?;
-    sized.validate()?;
-    Ok(sized)
+/// Parsed and validated, or the one error line of either.
+fn checked<T: serde::de::DeserializeOwned>(path: &Path, text: &str, validate: fn(&T) -> Result<(), DescriptionError>) -> Result<T, DescriptionError> {
+    let value: T = parse(path, text)?;
+    validate(&value)?;
+    Ok(value)
 }
 
 /// A description of either block; a [tg] table marks the transmission-gate sampler.
@@ -136,26 +133,18 @@ fn is_tg(path: &Path, text: &str) -> Result<bool, DescriptionError> {
 pub fn load_design(path: &Path) -> Result<Design, DescriptionError> {
     let text = read(path)?;
     if is_tg(path, &text)? {
-        let description: TgDescription = parse(path, &text)?;
-        description.validate()?;
-        Ok(Design::Tg(description))
+        Ok(Design::Tg(checked(path, &text, TgDescription::validate)?))
     } else {
-        let description: Description = parse(path, &text)?;
-        description.validate()?;
-        Ok(Design::Frontend(description))
+        Ok(Design::Frontend(checked(path, &text, Description::validate)?))
     }
 }
 
 pub fn load_sized_design(path: &Path) -> Result<SizedDesign, DescriptionError> {
     let text = read(path)?;
     if is_tg(path, &text)? {
-        let sized: TgSized = parse(path, &text)?;
-        sized.validate()?;
-        Ok(SizedDesign::Tg(sized))
+        Ok(SizedDesign::Tg(checked(path, &text, TgSized::validate)?))
     } else {
-        let sized: Sized = parse(path, &text)?;
-        sized.validate()?;
-        Ok(SizedDesign::Frontend(sized))
+        Ok(SizedDesign::Frontend(checked(path, &text, Sized::validate)?))
     }
 }
 

@@ -106,12 +106,7 @@ mod tests {
     #[test]
     fn cells_start_at_the_origin_on_the_grid() {
         for (width, placement) in [(2250, MIRROR), (1000, "DABRRBAD"), (8000, MIRROR)] {
-            let library = library(width, placement);
-            let top = library.top();
-            let bounds = library.bounding_box(top);
-            assert_eq!((bounds.x0, bounds.y0), (0, 0), "{width} {placement}");
-            assert!(library.flatten(top).iter().all(|(_, rect)| rect.on_grid()));
-            assert!(top.instances.iter().all(|instance| instance.x % GRID == 0 && instance.y % GRID == 0));
+            library(width, placement).assert_on_grid_from_origin();
         }
     }
 

@@ -358,6 +358,19 @@ impl Library {
     }
 }
 
+#[cfg(test)]
+impl Library {
+    /// The top cell starts at the origin, and its shapes, labels and instances lie on the grid.
+    pub fn assert_on_grid_from_origin(&self) {
+        let top = self.top();
+        let bounds = self.bounding_box(top);
+        assert_eq!((bounds.x0, bounds.y0), (0, 0), "{} does not start at the origin", top.name);
+        assert!(self.flatten(top).iter().all(|(_, rect)| rect.on_grid()), "{}: a shape off the grid", top.name);
+        assert!(top.labels.iter().all(|label| label.rect.on_grid()), "{}: a label off the grid", top.name);
+        assert!(top.instances.iter().all(|instance| instance.x % GRID == 0 && instance.y % GRID == 0), "{}: an instance off the grid", top.name);
+    }
+}
+
 /// Positions of contacts of side `size` and space `space` that fit in `area`
 /// with `enclosure` all round, centred on the grid.
 pub fn contact_array(area: Rect, size: i64, space: i64, enclosure: i64) -> Vec<Rect> {

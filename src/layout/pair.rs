@@ -650,12 +650,7 @@ pub(crate) mod tests {
     #[test]
     fn every_shape_label_and_instance_on_the_grid() {
         for (library, _) in cases() {
-            let top = library.top();
-            let bounds = library.bounding_box(top);
-            assert_eq!((bounds.x0, bounds.y0), (0, 0));
-            assert!(library.flatten(top).iter().all(|(_, rect)| rect.on_grid()));
-            assert!(top.labels.iter().all(|label| label.rect.on_grid()));
-            assert!(top.instances.iter().all(|instance| instance.x % GRID == 0 && instance.y % GRID == 0));
+            library.assert_on_grid_from_origin();
         }
     }
 

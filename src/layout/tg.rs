@@ -436,13 +436,7 @@ mod tests {
     #[test]
     fn shapes_labels_and_instances_lie_on_the_grid_from_the_origin() {
         for sized in cases() {
-            let library = draw(&sized);
-            let top = library.top();
-            let bounds = library.bounding_box(top);
-            assert_eq!((bounds.x0, bounds.y0), (0, 0));
-            assert!(library.flatten(top).iter().all(|(_, rect)| rect.on_grid()));
-            assert!(top.labels.iter().all(|label| label.rect.on_grid()));
-            assert!(top.instances.iter().all(|instance| instance.x % GRID == 0 && instance.y % GRID == 0));
+            draw(&sized).assert_on_grid_from_origin();
         }
     }
 
