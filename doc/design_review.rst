@@ -132,9 +132,8 @@ it, and its part is not built yet.
      - benches/tg_pair.sp places two ``magpie_tg_sampler`` on the kit PNP pair at 8 µA and 1 µA and
        prints tg_dveb_mv, tg_dc_dveb_mv and tg_sample_error_mv, which the stretch rows tg_dveb,
        tg_dc_dveb and tg_sample_error read at tt, ss and ff, 27 °C, 2.5 V. ``magpie compare`` holds
-       the predicted DC ΔVEB (within 0.13 % on the schematic) and sampled ΔVEB to them. The sampled
-       ΔVEB misses by 0.67 to 1.11 % and stands on signoff/pending as three ``predict:tg_dveb`` rows
-       (doc/tg_sampler.rst). The noise of the pair comes with the noise part (``predict:noise``).
+       the predicted DC ΔVEB and sampled ΔVEB to them, which agree after extraction within 0.18 and
+       0.36 % (on the schematic the sampled ΔVEB misses by 0.67 to 1.11 %, doc/tg_sampler.rst). The noise of the pair comes with the noise part (``predict:noise``).
 
 Review of the changed plan
 --------------------------

@@ -67,41 +67,48 @@ Rows
 ----
 
 The specification binds only tg_ron. The tg_pair rows are stretch rows of our own, which record the
-figures that ``magpie compare`` needs. The figures below are from the schematic (ngspice runs of
-benches/tg_track.sp and benches/tg_pair.sp with the kit library, 2026-12-23); the CI run gives the
-extracted figures in build/signoff/magpie/spec/table.md.
+figures that ``magpie compare`` needs. The figures are from the signoff run of a clean-clone ``.ci/run`` at
+5dbe878 (2026-12-23, every spec row passed, the run failed on the fault check), after RC extraction, with the schematic beside them from ngspice runs of
+the same benches with the kit library.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst on the schematic
+     - Worst after extraction
+     - Schematic
      - Point
    * - tg_ron
      - 500 Ω
-     - 413.3 Ω (425.6 Ω extracted)
+     - 425.6 Ω
+     - 413.3 Ω
      - ss, 100 °C, 2.5 V
    * - tg_sample_error
      - none (stretch)
-     - +2.19 mV
-     - ff, 27 °C, 2.5 V
+     - +0.52 to +1.04 mV
+     - +1.74 to +2.19 mV
+     - tt, ss and ff, 27 °C, 2.5 V
    * - tg_dveb, tg_dc_dveb
      - none (stretch)
+     - 110.20 and 109.24 mV
      - 111.15 and 109.19 mV
      - tt, 27 °C, 2.5 V
 
 The tool predicts Ron within 0.7 % of the schematic at tt, ss and ff (27 °C, 2.5 V,
-``make compare-tg-schematic``) and DC ΔVEB of the pair within 0.13 %. It predicts about half the
-sampled error of the pair (+0.96 mV against +1.97 mV at tt), because it sends half of each channel's
-charge to the hold capacitor, while the bare emitters (3.2 and 26 kΩ) take less than half. These three
-points stand on signoff/pending as ``predict:tg_dveb`` rows.
+``make compare-tg-schematic``). After extraction it agrees within 10 % at 2.5 V, but at 3.3 and 3.6 V,
+where the channel is only 112 to 150 Ω, the extracted route of about 12 Ω puts 11 of the 27 points
+10 to 13 % above the prediction. These stand on signoff/pending as ``predict:tg_ron`` rows. The
+predicted DC ΔVEB of the pair agrees within 0.18 % and the sampled ΔVEB within 0.36 % after extraction.
+On the schematic the sampled error is about twice the predicted +0.96 mV, because the prediction sends
+half of each channel's charge to the hold capacitor. The extracted emitter wiring takes a larger share
+and brings the error down to the prediction's size.
 
 What the bootstrap buys at 2.5 V
 --------------------------------
 
 Both samplers below hold ΔVEB of the kit PNP pair at 8 µA and 1 µA. The front end's figures are from its
-extracted track and pair runs (doc/frontend.rst); the TG pair's from its schematic at 27 °C.
+extracted track and pair runs (doc/frontend.rst), the TG pair's from its extracted tg_pair runs at 27 °C.
 
 .. list-table::
    :header-rows: 1
@@ -117,12 +124,12 @@ extracted track and pair runs (doc/frontend.rst); the TG pair's from its schemat
      - 425.6 Ω
    * - Sampled minus DC ΔVEB
      - at most 0.096 mV, with 5 pF hold and 5 pF emitter capacitors
-     - +1.74 to +2.19 mV, with 0.5 pF hold capacitors and bare emitters
+     - +0.52 to +1.04 mV, with 0.5 pF hold capacitors and bare emitters
    * - Area per channel
      - 3,015 µm² switch cell, 3,439 µm² hold capacitor
      - 512 µm² with its hold capacitor
 
 The TG reaches the same Ron with 1.8 times the nfet width (3.6 times with its pfet), since its gate sees VDD − VIN instead of
-a boosted VDD, and its channel charge lands on the hold node as an error twenty times the front end's.
+a boosted VDD, and its channel charge lands on the hold node as an error five to ten times the front end's.
 Its small hold capacitor keeps it compact, but holding the error under the 0.15 mV of sample_error would
 need emitter and hold capacitors of several picofarads, as the front end carries.

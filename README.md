@@ -525,7 +525,7 @@ with the kit's model files of each corner as the signoff configuration names the
 | boot_cap_shrunk | the boost capacitor in the committed sized description cut from 2 x 2 plates of 11 µm to one plate of 6 µm | boot_ron_low_supply (ss, 100 °C, 2.5 V), Ron past 500 Ω |
 | hold_nodes_shorted | a met2 strap below the block joins VH1 and VH2 in the layout only | lvs, "the ports VH1 and VH2 are shorted" |
 | pnp_four_units_slope | the committed sized description places four Q2 units, so both views agree and LVS matches | fe_slope_typical (tt, 3.3 V), the window of slope, 0.3058 mV/°C |
-| ron_prediction_doubled | the tool's Ron prediction of the TG doubled, so `make views` sizes the gate afresh to about twice the width while the views keep the committed sizes | `make compare-tg-schematic`, "predict:tg_ron" misses at tt, ss and ff, 27 °C, 2.5 V |
+| ron_prediction_doubled | the tool's Ron prediction of the TG doubled, so `make views` sizes the gate afresh to about twice the width while the views keep the committed sizes | `make compare-tg-schematic`, "misses: predicted" for tg_ron at tt, ss and ff, 27 °C, 2.5 V |
 | hold_nodes_shorted_both | the same strap with a met3 resistor of 1 x 1.5 µm in it, which the netlist lists too, so LVS matches | fe_sample_error_typical (tt, 27 °C, 2.5 V), the limit of sample_error; not caught in signoff, because Magic's resistance extraction crashes on the patched block (signoff/pending), so `make schematic-faults` runs the row on the patched schematic, where it reads 109.2 mV |
 
 Every fault is rebuilt in signoff's copy with `make views`.
