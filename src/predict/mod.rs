@@ -142,7 +142,7 @@ pub struct BootPoint {
 
 /// Charge that the switch fingers' gates take from VGS = 0 to `vgs`, integrated over the table's
 /// gate capacitance, because the gate starts at VSS and the small-signal figure at the end reads low.
-fn gate_charge(table: &MosTable, width: f64, length: f64, vin: f64, vgs: f64) -> Result<f64> {
+pub(crate) fn gate_charge(table: &MosTable, width: f64, length: f64, vin: f64, vgs: f64) -> Result<f64> {
     const STEP: f64 = 0.025; // V, the tables' VGS step
     let steps = (vgs / STEP).ceil().max(1.0) as usize;
     let step = vgs / steps as f64;

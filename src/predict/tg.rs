@@ -1,6 +1,6 @@
 use anyhow::Result;
 
-use super::mim_corner;
+use super::{gate_charge, mim_corner};
 use crate::description::tg::{HoldCap, PairBias, Tg};
 use crate::gmid::{MosTable, Tables};
 use crate::kit::MimCorner;
@@ -58,14 +58,8 @@ pub struct Channel {
 }
 
 pub fn channel(table: &MosTable, width_um: f64, length_um: f64, fingers: u32, vsb: f64, vgs: f64) -> Result<Channel> {
-    const STEP: f64 = 0.025; // V, the tables' VGS step
     let off = table.at(width_um, length_um, vsb, 0.0)?.cgg_lin;
-    let steps = (vgs / STEP).ceil().max(1.0) as usize;
-    let step = vgs / steps as f64;
-    let mut charge = 0.0;
-    for index in 0..steps {
-        charge += (table.at(width_um, length_um, vsb, (index as f64 + 0.5) * step)?.cgg_lin - off) * step;
-    }
+    let charge = gate_charge(table, width_um, length_um, vsb, vgs)? - off * vgs;
     let inversion = table.at(width_um, length_um, vsb, vgs)?.cgg_lin - off;
     let count = fingers as f64;
     Ok(Channel { charge: count * charge, overlap: count * off / 2.0, threshold: vgs - charge / inversion })

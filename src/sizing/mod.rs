@@ -19,7 +19,7 @@ const MISMATCH_CELSIUS: f64 = 27.0;
 const HEADROOM_CORNER: &str = "ss";
 
 /// MOS corners of the specification.
-const BOOT_CORNERS: [&str; 3] = ["tt", "ss", "ff"];
+pub(crate) const MOS_CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 
 /// Step of the finger-width search.
 const WIDTH_STEP_NM: i64 = 50;
@@ -226,7 +226,7 @@ fn worst_boot(
 ) -> Result<(BootPoint, (&'static str, f64))> {
     let requirements = &description.requirements;
     let mut worst: Option<(BootPoint, (&'static str, f64))> = None;
-    for corner in BOOT_CORNERS {
+    for corner in MOS_CORNERS {
         for celsius in [requirements.temp_min_c, 27.0, requirements.temp_max_c] {
             let point = boot_ron(tables, boot, corner, celsius, requirements.supply_min_v, currents)?;
             if worst.as_ref().is_none_or(|(held, _)| key(&point) > key(held)) {

@@ -1,6 +1,6 @@
 use anyhow::{bail, Result};
 
-use super::{arrangement, Report, CAPACITOR_CORNER};
+use super::{arrangement, Report, CAPACITOR_CORNER, MOS_CORNERS};
 use crate::description::boot::{Device, DeviceChoice, NFET, PFET};
 use crate::description::tg::{HoldCap, Tg, TgDescription, TgSized};
 use crate::description::{grid_nm, DescriptionError, GRID_NM};
@@ -8,8 +8,6 @@ use crate::gmid::Tables;
 use crate::kit::MIM_TYPICAL;
 use crate::physics::{hold_capacitance_bound, kelvin};
 use crate::predict::tg::{input_grid, tg_ron, TgPoint};
-
-const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 
 /// Steps of the input grid over which the largest Ron is sought.
 const INPUT_STEPS: usize = 20;
@@ -34,7 +32,7 @@ pub fn worst_ron(tables: &Tables, tg: &Tg, description: &TgDescription) -> Resul
     let requirements = &description.requirements;
     let inputs = input_grid(requirements.input_min_v, requirements.input_max_v, INPUT_STEPS);
     let mut worst: Option<WorstRon> = None;
-    for corner in CORNERS {
+    for corner in MOS_CORNERS {
         for celsius in [requirements.temp_min_c, 27.0, requirements.temp_max_c] {
             for vdd in [requirements.supply_min_v, 3.3, requirements.supply_max_v] {
                 let point = tg_ron(tables, tg, corner, celsius, vdd, &inputs)?;
