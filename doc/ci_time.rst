@@ -79,6 +79,16 @@ empty ``HOME`` and so a fresh cargo registry.
        ngspice run took longer than in the run at 2fda11d, whose benches and cells were the same
        (linearity 76 to 117 s, track 15 to 29 s against about 13 s), for a reason not looked into,
        so spec took 1433 s and the faults 252 s. The run still ends 20 minutes inside the hour, and no bench was shortened
+   * - 2026-12-23
+     - ad57102
+     - 42 min 45 s
+     - 4581 s user, 71 s system
+     - the same, and the TG sampler: its cell in drc, lvs, pex and lef, the 31 self-tests of tg_track
+       and tg_pair, 27 extracted tg_track runs and 9 tg_pair runs in spec, and the planted
+       ron_prediction_doubled among nine faults, which took 375 s. Spec took 1478 s. One extracted
+       tg_track run takes 0.32 s and one tg_pair run 0.88 s on one core (``ngspice -b run.sp`` in
+       signoff's run folders of ss, 100 °C, 2.5 V and tt, 27 °C, 2.5 V), so the TG adds little to spec,
+       and the rest of its growth over the run at 2fda11d is the other benches' run-to-run spread
 
 One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
