@@ -84,7 +84,7 @@ empty ``HOME`` and so a fresh cargo registry.
      - 42 min 45 s
      - 4581 s user, 71 s system
      - the same, and the TG sampler: its cell in drc, lvs, pex and lef, the 31 self-tests of tg_track
-       and tg_pair, 27 extracted tg_track runs and 9 tg_pair runs in spec, and the planted
+       and tg_pair, 27 extracted tg_track runs and 3 tg_pair runs in spec, and the planted
        ron_prediction_doubled among nine faults, which took 375 s. Spec took 1478 s. One extracted
        tg_track run takes 0.32 s and one tg_pair run 0.88 s on one core (``ngspice -b run.sp`` in
        signoff's run folders of ss, 100 °C, 2.5 V and tt, 27 °C, 2.5 V), so the TG adds little to spec,
