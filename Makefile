@@ -9,8 +9,8 @@ GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switc
 	magpie_tg_sampler
 
 .PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
-	mismatch-study pair-study track-study schematic-faults frontend-picture \
-	datasheet datasheet-tests linearity-study compare-tg-schematic
+	mismatch-study pair-study track-study mc400 schematic-faults frontend-picture \
+	datasheet datasheet-tests linearity-study compare-tg-schematic crossings noise-sources noise-repeat
 
 all: views signoff
 
@@ -83,10 +83,11 @@ guard-ring-tests: views
 bench-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
 		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track \
-		tests.benches.test_linearity tests.benches.test_tg_track tests.benches.test_tg_pair tests.faults.test_schematic_fault
+		tests.benches.test_linearity tests.benches.test_tg_track tests.benches.test_tg_pair tests.benches.test_noise \
+		tests.benches.test_tg_noise tests.faults.test_schematic_fault
 
 datasheet-tests:
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.datasheet.test_datasheet
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.datasheet.test_datasheet tests.mc400.test_mc400
 
 # Magic's resistance extraction crashes on the block of hold_nodes_shorted_both, so its row also
 # runs here on the schematic of a patched copy.
@@ -109,10 +110,56 @@ track-study: views
 	signoff sim signoff/magpie.toml track -j 6 --samples 0 --corner tt,ss,ff --at temp=0,27,100 \
 		--at vdd=2.5,3.3,3.6 --out build/track_study | tee build/track_study.txt
 
+# Not part of CI: 400 fixed-seed mismatch samples of the track bench on the extracted front end at tt,
+# 27 °C and 2.5 V, about 35 minutes on three cores, for doc/monte_carlo.rst. doc/mc400.py reads the samples
+# and writes doc/mc400.png; it needs matplotlib (PLOT_PYTHON).
+MC400_SAMPLES := 400
+mc400: views
+	signoff sim signoff/magpie.toml track --samples $(MC400_SAMPLES) --corner tt --at temp=27 --at vdd=2.5 -j 3 \
+		--out build/mc400 | tee build/mc400.txt
+	$(PLOT_PYTHON) doc/mc400.py build/mc400/spec/values.csv doc/mc400.png --samples $(MC400_SAMPLES) \
+		--run "make mc400 at $$(git rev-parse --short HEAD), $$(date -u +%F)"
+
+# NOISE
+# Not part of CI: the trnoise sources of benches/noise.sp from the static bench on the extracted cells at the
+# noise row's point. The generated file is committed.
+noise-sources: views
+	signoff sim signoff/magpie.toml noise_static --corner tt --at temp=100 --at vdd=2.5 --out build/noise_sources
+	python3 benches/noise_sources.py build/noise_sources/spec/noise_static/tt_temp_100.0_vdd_2.5/run.log \
+		--origin "the noise_static bench at tt, 100 C, 2.5 V on the extracted cells" --out benches/noise_sources.sp
+
+# Not part of CI: two runs of the noise bench of 900 samples each, which must agree within 10 %, for
+# doc/noise.rst. Each takes about an hour on one core.
+NOISE_REPEAT_SAMPLES := 900
+noise-repeat: views
+	for run in 1 2; do \
+		signoff sim signoff/magpie.toml noise --corner tt --at temp=100 --at vdd=2.5 --at samples=$(NOISE_REPEAT_SAMPLES) \
+			--out build/noise_repeat/run$$run > build/noise_repeat_run$$run.txt 2>&1 & \
+	done; wait
+	python3 benches/noise_agree.py build/noise_repeat/run1/spec/noise/tt_temp_100.0_vdd_2.5/run.log \
+		build/noise_repeat/run2/spec/noise/tt_temp_100.0_vdd_2.5/run.log --least-samples $(NOISE_REPEAT_SAMPLES)
+
 # Not part of CI: the linearity bench of the extracted front end at its nine points, for the notes.
 linearity-study: views
 	signoff sim signoff/magpie.toml linearity -j 5 --corner tt,ss,ff --at vdd=2.5,3.3,3.6 \
 		--out build/linearity_study | tee build/linearity_study.txt
+
+# Not part of CI: each block's shortest bench at the crossings of the specification's ranges that CI
+# does not run, for doc/crossings.rst, with the corners of signoff/crossings.toml, which pair each MOS
+# corner with other passive corners than the specification's. Ron is worst at 100 C and 2.5 V, gate
+# stress at 0 C and 3.6 V (raised only by high MiM capacitance), and the sampled error at 100 C and
+# 3.6 V (raised only by low MiM capacitance).
+CROSSINGS := signoff sim signoff/crossings.toml
+crossings: views
+	mkdir -p build/crossings
+	{ $(CROSSINGS) track boot_track tg_track core_dc -j 2 --samples 0 \
+		--corner tt_rlow_chigh,tt_rhigh_clow,ss_rlow_chigh,ff_rhigh_chigh --at temp=100 --at vdd=2.5 \
+		--out build/crossings/hot_2.5V && \
+	$(CROSSINGS) track boot_track -j 2 --samples 0 \
+		--corner tt_rlow_chigh,ss_rlow_chigh,ff_rhigh_chigh --at temp=0 --at vdd=3.6 \
+		--out build/crossings/cold_3.6V && \
+	$(CROSSINGS) track -j 2 --samples 0 --corner tt_rhigh_clow --at temp=100 --at vdd=3.6 \
+		--out build/crossings/hot_3.6V; } 2>&1 | tee build/crossings.txt
 
 # PICTURES
 # Not part of CI: the layouts of the front end and the TG sampler as small PNGs for the datasheet, in the layer colours

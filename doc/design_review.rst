@@ -51,9 +51,11 @@ that will carry its test.
      - Design to σ ≤ 0.5 °C with every part budgeted, mirror units of about 72 to 81 µm².
      - ``make mismatch-study``, 300 samples of the DC core on its schematic (2026-12-22): σ of DC ΔVEB
        0.485 °C, recorded in doc/dveb_core.rst with the command. The 40 fixed seeds then stand as the
-       row core_mismatch on the extracted core (0.366 °C). The sampled figure and ``make mc400`` come
-       with the front end. Note that the DC part alone takes most of the 0.5 °C, so the switch path
-       has about 0.12 °C left instead of 0.2 °C.
+       row core_mismatch on the extracted core (0.366 °C). Note that the DC part alone takes most of
+       the 0.5 °C, so the switch path has about 0.12 °C left instead of 0.2 °C. ``make mc400``, 400
+       fixed seeds of the track bench on the extracted front end at tt, 27 °C, 2.5 V (df99e01,
+       2026-12-23): σ of sampled ΔVEB 0.4265 °C, seeds 1 to 40 of it 0.4681 °C as in the CI row
+       mismatch, and every sample meets every row of the bench (doc/monte_carlo.rst).
    * - DR-4
      - Every ngspice process spends 7 to 9 s loading the library, and separate benches summed to
        about 26 minutes before faults.
@@ -69,8 +71,13 @@ that will carry its test.
      - Two or three sampled values per noise run scatter by about 41 %, against a 20 % tolerance of
        the noise prediction.
      - Stretch row unusable
-     - One noise run at tt, 100 °C and 2.5 V with at least 50 samples.
-     - Not built yet. The noise study shows two runs with different trnoise seeds within 10 %.
+     - One noise run at tt, 100 °C and 2.5 V with at least 200 samples (DR-10), a clock period of
+       3.7 µs whose 3.4 µs track covers eight time constants of the slower emitter, and trnoise
+       steps of 75 ns sized by .noise on the static front end.
+     - benches/noise.sp and the row noise, 200 samples in every CI run (40.52 µV in the first run,
+       doc/noise.rst). ``make noise-repeat`` runs the bench twice with 900 samples and
+       benches/noise_agree.py holds the two within 10 %; both figures, the command and the date
+       stand in doc/noise.rst.
    * - DR-6
      - ``magpie views`` writing to the committed paths regenerates them before signoff, so a stale
        committed view never fails.
@@ -112,7 +119,7 @@ Second review
 -------------
 
 A second reading of the plan and the specification raised the case below. Nothing was simulated for
-it, and its part is not built yet.
+it when it was raised.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +140,11 @@ it, and its part is not built yet.
        prints tg_dveb_mv, tg_dc_dveb_mv and tg_sample_error_mv, which the stretch rows tg_dveb,
        tg_dc_dveb and tg_sample_error read at tt, ss and ff, 27 °C, 2.5 V. ``magpie compare`` holds
        the predicted DC ΔVEB and sampled ΔVEB to them, which agree after extraction within 0.18 and
-       0.36 % (on the schematic the sampled ΔVEB misses by 0.67 to 1.11 %, doc/tg_sampler.rst). The noise of the pair comes with the noise part (``predict:noise``).
+       0.36 % (on the schematic the sampled ΔVEB misses by 0.67 to 1.11 %, doc/tg_sampler.rst). The noise of
+       the pair is held by the stretch rows tg_static_noise (.noise with each gate a resistor of its
+       Ron, benches/tg_noise_static.sp) and tg_sampled_noise (200 sampled values under trnoise sources,
+       benches/tg_noise.sp) at tt, 100 °C, 2.5 V, and ``magpie compare`` holds the predicted noise to
+       both within 20 % (113.0 µV against 115.6 and 103.1 µV, doc/noise.rst).
 
 Review of the changed plan
 --------------------------
@@ -155,7 +166,12 @@ command's fault, spec-table and sim code, and showed the four faults below.
        exact noise prediction falls outside its 20 % tolerance in 4.6 % of CI runs.
      - CI fails at random on a correct design
      - At least 200 samples in CI, and the two-run check with 900 samples each outside CI.
-     - Not built yet. It comes with the noise part (``unbuilt:noise_study`` on signoff/pending).
+     - The noise row reads 200 samples in every CI run, so the 20 % tolerance of ``predict:noise``
+       is four standard deviations. The static check of the sources against .noise is
+       ``StaticCheck`` in tests/benches/test_noise.py, a transient of 600 µs whose RMS scatters by
+       1.8 %, which must land within 10 % of .noise (38.31 against 37.77 µV on the schematic). The
+       two-run check is ``make noise-repeat`` (doc/noise.rst). The same holds for the TG pair
+       (tests/benches/test_tg_noise.py, 40 µs, 1.7 %).
    * - DR-11
      - signoff records only the figures that a row reads, so ``magpie compare`` could not find a
        DC ΔVEB at 0 or 100 °C and would fail a correct design or skip the test.

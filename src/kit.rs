@@ -15,6 +15,15 @@ pub const PNP_W3P40_IS_SIGMA: f64 = 0.13 * 1.662e-2;
 /// The same draw lowers ISE, so the whole base current moves with it.
 pub const PNP_W3P40_BF_SIGMA: f64 = 0.45 * 5.537e-2;
 
+/// Emitter junction and forward transit of one pnp_05v5_W3p40L3p40 unit at tt, from its model card in
+/// models_bjt.spice. cje is (7.4079e-16·3.4·3.4 + 9.88e-17·4·3.4) F times sw_func_psd_nw_cj, which
+/// models_global.spice sets to sw_psd_nw_cj / 7.3802e-4, and parameters_fet_tt.spice sets sw_psd_nw_cj.
+pub const PNP_W3P40_CJE: f64 = (7.4079e-16 * 3.4 * 3.4 + 9.88e-17 * 4.0 * 3.4) * (0.0007408 / 7.3802e-4); // F
+pub const PNP_W3P40_VJE: f64 = 0.74; // V
+pub const PNP_W3P40_MJE: f64 = 0.3;
+pub const PNP_W3P40_FC: f64 = 0.5;
+pub const PNP_W3P40_TF: f64 = 6.15385e-10; // s
+
 // MIM CAPACITOR
 /// One corner of cap_mim_m3_1, whose capacitance is sw_cap_mim_ca · (W + sw_cap_mim_dw) · (L + sw_cap_mim_dw)
 /// in models_capacitors.spice.
@@ -124,5 +133,15 @@ mod tests {
         let unit = bjt.split(".subckt  sky130_fd_pr__pnp_05v5_W3p40L3p40").nth(1).expect("unit in the kit");
         assert!(unit.contains("mm_bf = {0.45*sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf*"));
         assert!(unit.contains("mm_is = {0.13*sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is*"));
+        let card = unit.split(".ends").next().unwrap();
+        for text in ["cje = '(7.4079e-16*3.4*3.4+9.88e-17*4*3.4)*sw_func_psd_nw_cj'", "fc = 0.5 ", "mje = 0.3 ", "vje = 0.74 ",
+            "tf = 6.15385e-010 ", "xtf = 0"]
+        {
+            assert!(card.contains(text), "{text} not in the unit's model card");
+        }
+        assert!(global.contains("sw_func_psd_nw_cj = {sw_psd_nw_cj/7.3802e-4}"));
+        assert!(models("parameters_fet_tt.spice").contains(".param sw_psd_nw_cj = {0.0007408+corner_factor*0.0}"));
+        // 9.90721 fF times 1.003767
+        assert!((PNP_W3P40_CJE - 9.94453e-15).abs() < 1e-20, "{PNP_W3P40_CJE}");
     }
 }

@@ -70,6 +70,36 @@ pub fn boosted_vgs(vdd: f64, vin: f64, boost: f64, gate: f64, top: f64) -> f64 {
     (vdd * (boost + top) - vin * top) / (boost + top + gate)
 }
 
+// NOISE
+/// Channel thermal noise factor of a long MOS device in saturation.
+pub const LONG_CHANNEL_GAMMA: f64 = 2.0 / 3.0;
+
+/// Noise power that a switch leaves on its hold capacitor `hold`, from its emitter node of capacitance
+/// `emitter`: kT·Ce/(Ch·(Ce + Ch)), independent of its resistance while the emitter's own pole is far slower.
+pub fn switch_noise_power(kelvin: f64, emitter: f64, hold: f64) -> f64 {
+    BOLTZMANN * kelvin * emitter / (hold * (emitter + hold))
+}
+
+/// Shot noise of a PNP whose emitter drives both capacitors: 2qIE into nVT/IE, so n·kT/(2·C).
+pub fn emitter_noise_power(kelvin: f64, ideality: f64, capacitance: f64) -> f64 {
+    ideality * BOLTZMANN * kelvin / (2.0 * capacitance)
+}
+
+/// Channel noise of the mirror output that feeds the emitter, 4kT·γ·gm into nVT/IE:
+/// kT·γ·(gm/ID)·n·VT / C.
+pub fn mirror_noise_power(kelvin: f64, gm_over_id: f64, ideality: f64, capacitance: f64) -> f64 {
+    BOLTZMANN * kelvin * LONG_CHANNEL_GAMMA * gm_over_id * ideality * thermal_voltage(kelvin) / capacitance
+}
+
+/// SPICE depletion capacitance of a junction at forward bias `voltage`, linear above `forward` times its potential.
+pub fn junction_capacitance(zero_bias: f64, voltage: f64, potential: f64, grading: f64, forward: f64) -> f64 {
+    if voltage < forward * potential {
+        zero_bias * (1.0 - voltage / potential).powf(-grading)
+    } else {
+        zero_bias / (1.0 - forward).powf(1.0 + grading) * (1.0 - forward * (1.0 + grading) + grading * voltage / potential)
+    }
+}
+
 /// Root sum of squares.
 pub fn rss(parts: &[f64]) -> f64 {
     parts.iter().map(|part| part * part).sum::<f64>().sqrt()
@@ -78,6 +108,36 @@ pub fn rss(parts: &[f64]) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+    #[test]
+    fn noise_by_hand() {
+        // kT at 300 K is 4.141948e-21 J; two equal 1 pF capacitors
+        let kt = BOLTZMANN * 300.0;
+        assert!((switch_noise_power(300.0, 1e-12, 1e-12) - kt / 2e-12).abs() < 1e-24);
+        // a large emitter node leaves the switch kT/Ch, a small one leaves nothing
+        assert!((switch_noise_power(300.0, 1e-6, 1e-12) / (kt / 1e-12) - 1.0).abs() < 1e-5);
+        assert!(switch_noise_power(300.0, 1e-18, 1e-12) < 1e-5 * kt / 1e-12);
+        // the hold node is not the emitter: swapped capacitors give another figure
+        assert!((switch_noise_power(300.0, 3e-12, 1e-12) - 3.0 * kt / 4e-12).abs() < 1e-24);
+        assert!((switch_noise_power(300.0, 1e-12, 3e-12) - kt / 12e-12).abs() < 1e-24);
+        // half of kT/C for an ideal junction, 2.071 nV^2 on 1 pF
+        assert!((emitter_noise_power(300.0, 1.0, 1e-12) - 2.070974e-9).abs() < 1e-14);
+        assert!((emitter_noise_power(300.0, 1.02, 1e-12) / emitter_noise_power(300.0, 1.0, 1e-12) - 1.02).abs() < 1e-12);
+        // gm/ID 2 /V at 300 K: kT * 2/3 * 2 * 25.852 mV / 1 pF = 1.42768e-10 V^2
+        assert!((mirror_noise_power(300.0, 2.0, 1.0, 1e-12) - 1.42768e-10).abs() < 1e-14);
+    }
+
+    #[test]
+    fn junction_capacitance_by_hand() {
+        assert_eq!(junction_capacitance(10e-15, 0.0, 0.74, 0.3, 0.5), 10e-15);
+        // reverse bias of 1 V: (1 + 1/0.74)^-0.3 = 0.773757
+        assert!((junction_capacitance(10e-15, -1.0, 0.74, 0.3, 0.5) - 7.73757e-15).abs() < 1e-19);
+        // 0.6 V, above FC * VJ = 0.37 V: 10 fF / 0.5^1.3 * (1 - 0.65 + 0.3 * 0.6 / 0.74) = 14.6074 fF
+        assert!((junction_capacitance(10e-15, 0.6, 0.74, 0.3, 0.5) - 14.6074e-15).abs() < 1e-19);
+        // the two forms meet at FC * VJ
+        let below = junction_capacitance(10e-15, 0.37 - 1e-9, 0.74, 0.3, 0.5);
+        let above = junction_capacitance(10e-15, 0.37, 0.74, 0.3, 0.5);
+        assert!((below - above).abs() < 1e-22, "{below} {above}");
+    }
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance

@@ -8,6 +8,7 @@ pub mod schematic;
 use crate::blocks;
 use crate::description::{Sized, SizedDesign, TgSized};
 use crate::gmid::Tables;
+use crate::predict::noise::{dveb_noise, frontend_nodes, tg_nodes};
 use crate::predict::tg::{pair_sample, tg_ron};
 use crate::predict::{boost_capacitance, boot_point, boot_ron, dc_dveb, emitters, finger_point, mim_corner, pnp_sigma, sigma_parts, CoreCurrents};
 
@@ -30,6 +31,13 @@ pub const TG_TRACK_INPUTS: [f64; 3] = [0.4, 0.65, 0.9];
 /// Corners of the tg_pair rows, at 27 C and 2.5 V.
 pub const TG_PAIR_CELSIUS: f64 = 27.0;
 pub const TG_PAIR_VDD: f64 = 2.5;
+
+/// The point of the noise row, at which both blocks' noise is compared. The sampled figure of 200 samples
+/// scatters by 1/sqrt(400), so 20 % is four of its standard deviations.
+pub const NOISE_CORNER: &str = "tt";
+pub const NOISE_CELSIUS: f64 = 100.0;
+pub const NOISE_VDD: f64 = 2.5;
+pub const NOISE_TOLERANCE: f64 = 0.20;
 
 /// Supplies of the specification, at which the boot switch's Ron is compared.
 pub const SUPPLIES: [f64; 3] = [2.5, 3.3, 3.6];
@@ -238,6 +246,29 @@ pub fn tg_predictions(sized: &TgSized, tables: &Tables) -> Result<Vec<Prediction
     Ok(predictions)
 }
 
+/// Sampled ΔVEB noise in µV at the noise row's point, held against the static .noise figure and the sampled one.
+fn noise_predictions(value: f64, rows: [&str; 2]) -> Vec<Prediction> {
+    rows.iter()
+        .map(|row| Prediction {
+            key: format!("predict:{row}"),
+            figures: figure(row, at(NOISE_CORNER, NOISE_CELSIUS, NOISE_VDD)),
+            value: 1e6 * value,
+            tolerance: NOISE_TOLERANCE,
+            unit: "uV",
+        })
+        .collect()
+}
+
+pub fn frontend_noise_predictions(sized: &Sized, tables: &Tables) -> Result<Vec<Prediction>> {
+    let nodes = frontend_nodes(sized, tables, NOISE_CORNER, NOISE_CELSIUS)?;
+    Ok(noise_predictions(dveb_noise(nodes), ["fe_static_noise", "noise"]))
+}
+
+pub fn tg_noise_predictions(sized: &TgSized, tables: &Tables) -> Result<Vec<Prediction>> {
+    let nodes = tg_nodes(sized, tables, NOISE_CORNER, NOISE_CELSIUS)?;
+    Ok(noise_predictions(dveb_noise(nodes), ["tg_static_noise", "tg_sampled_noise"]))
+}
+
 /// Every prediction of a block at the sizes of its sized description.
 pub fn predictions(sized: &SizedDesign, tables: &Tables) -> Result<Vec<Prediction>> {
     match sized {
@@ -245,9 +276,14 @@ pub fn predictions(sized: &SizedDesign, tables: &Tables) -> Result<Vec<Predictio
             let mut predictions = core_predictions(sized, tables)?;
             predictions.extend(boot_predictions(sized, tables)?);
             predictions.extend(frontend_predictions(sized, tables)?);
+            predictions.extend(frontend_noise_predictions(sized, tables)?);
             Ok(predictions)
         }
-        SizedDesign::Tg(sized) => tg_predictions(sized, tables),
+        SizedDesign::Tg(sized) => {
+            let mut predictions = tg_predictions(sized, tables)?;
+            predictions.extend(tg_noise_predictions(sized, tables)?);
+            Ok(predictions)
+        }
     }
 }
 
@@ -508,6 +544,24 @@ core_mismatch,\"tt temp=27 vdd=2.5, sigma of 40 samples\",0.40,degC,layout
         assert!(swing_of(36.0 * 1.0099).agrees);
         assert!(!swing_of(36.0 * 1.0101).agrees);
         assert!(!swing_of(36.0 * 0.9899).agrees);
+    }
+
+    #[test]
+    fn noise_tolerance_at_its_edge() {
+        let point = at(NOISE_CORNER, NOISE_CELSIUS, NOISE_VDD);
+        assert_eq!(point, "tt temp=100 vdd=2.5");
+        let values = values_at(&[("noise", "tt temp=100 vdd=2.5", 40.0), ("tg_static_noise", "tt temp=100 vdd=2.5", 115.0)]);
+        for (row, simulated) in [("noise", 40.0), ("tg_static_noise", 115.0)] {
+            let held = |value: f64| {
+                let prediction = &noise_predictions(value * 1e-6, [row, row])[0];
+                assert_eq!(prediction.key, format!("predict:{row}"));
+                compare(std::slice::from_ref(prediction), &values, &BTreeSet::new()).unwrap()[0].agrees
+            };
+            assert!(held(simulated * 1.199), "{row} just inside above");
+            assert!(held(simulated * 0.801), "{row} just inside below");
+            assert!(!held(simulated * 1.201), "{row} just past above");
+            assert!(!held(simulated * 0.799), "{row} just past below");
+        }
     }
 
     #[test]

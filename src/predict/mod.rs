@@ -1,3 +1,4 @@
+pub mod noise;
 pub mod tg;
 
 use anyhow::{Context, Result};

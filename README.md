@@ -25,6 +25,10 @@ Other targets:
 | `make mismatch-study` | 300 mismatch samples of the DC core on its schematic, outside CI (doc/dveb_core.rst) |
 | `make pair-study` | the switch pair's bench after extraction at every corner, temperature and supply, outside CI (doc/boot_switch.rst) |
 | `make linearity-study` | the linearity bench after extraction at its nine points, outside CI, with the cores of the machine |
+| `make mc400` | 400 fixed-seed mismatch samples of the track bench on the extracted front end at tt, 27 °C, 2.5 V, and their histogram, outside CI (doc/monte_carlo.rst, doc/mc400.py) |
+| `make crossings` | each block's shortest bench at the MOS and passive corners of signoff/crossings.toml, outside CI (doc/crossings.rst) |
+| `make noise-sources` | the static noise bench on the extracted cells, and benches/noise_sources.sp from it |
+| `make noise-repeat` | two runs of the noise bench with 900 samples each, held within 10 % of each other by benches/noise_agree.py, outside CI (doc/noise.rst) |
 | `make frontend-picture` | draws doc/frontend_layout.png from the front end's GDS (doc/layout_picture.py) |
 | `make datasheet RUN='...'` | the plot of the linearity sweep (doc/frontend_dveb.png, doc/dveb_plot.py) and the table of rows (doc/frontend_rows.rst, doc/row_table.py) of doc/frontend.rst, from the last signoff run, which RUN names |
 | `python3 studies/boot_order.py` | the switch pair's schematic with the boot switch changed one thing at a time (doc/boot_switch.rst) |
@@ -47,7 +51,7 @@ A description with an unknown key, a missing value, a zero or negative size, a l
 | Rust (cargo) | the tool, with the crates gds21, lef21, serde, toml, clap, anyhow, thiserror and rust_decimal (the decimal type of lef21) |
 | ngspice, Magic, netgen, KLayout | simulation, extraction and checks, called by signoff and by our tests |
 | `$PYTHON_EXE` | Python with the klayout module, for the guard-ring check and the layout picture |
-| matplotlib | the plot of `make datasheet` only, outside CI (`pip install matplotlib`, and `PLOT_PYTHON` names that Python) |
+| matplotlib | the plots of `make datasheet` and `make mc400` only, outside CI (`pip install matplotlib`, and `PLOT_PYTHON` names that Python) |
 | SKY130 PDK | `$PDK_ROOT/sky130A` |
 
 ## The PNP array
@@ -340,6 +344,11 @@ a 1 µA reference.
 | Area of magpie_frontend | 42004 µm² (305.92 x 137.305 µm), against the 10,000 µm² stretch row | the same run |
 | One extracted track run on one core | 15.5 s with the KLU solver (tt, 27 °C, 2.5 V, 9569 wiring resistors) | `ngspice -b run.sp` in signoff's run folder of that point, 2026-12-23 |
 | The same transient with and without KLU | 11.6 s and 62.5 s at ss, 100 °C, 2.5 V | a timing deck with the extracted netlist and the same clock, 12.4 µs and 10 ns maximum step, run outside signoff, 2026-12-23 |
+| σ of sampled ΔVEB at tt, 27 °C, 2.5 V over 400 fixed seeds, extracted front end | 0.4265 °C (seeds 1 to 40 of it 0.4681 °C), every sample meeting every row of the track bench | `make mc400` at df99e01, 2026-12-23 (doc/monte_carlo.rst) |
+| Rows at the MOS and passive crossings (tt, ss and ff against other resistor and MiM corners) | all met, least margin Ron 460.7 Ω at ss with low resistors and high MiM capacitance, 100 °C, 2.5 V | `make crossings`, 2026-12-23 (doc/crossings.rst) |
+| Static ΔVEB noise at tt, 100 °C, 2.5 V, each switch a resistor of its Ron, extracted cells | 37.54 µV | `signoff sim signoff/magpie.toml noise_static --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 (doc/noise.rst) |
+| Sampled ΔVEB noise, 200 samples, extracted front end | 40.52 µV (limit 179 µV), predicted 36.67 µV | `signoff sim signoff/magpie.toml noise --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 |
+| Static and sampled ΔVEB noise of two TG samplers on the PNP pair | 115.63 µV and 103.1 µV, predicted 113.0 µV | the benches tg_noise_static and tg_noise at the same point, 2026-12-23 |
 | Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
@@ -483,6 +492,31 @@ On the schematic it halves the step (DR-2) and holds the 0 and 100 °C figures a
 runs at `.temp 0` and `.temp 100`: the DC ΔVEB agrees to the last printed digit and the sampled ΔVEB
 within 1 µV, the track bench's Ron test current being the difference.
 
+### Noise benches
+
+benches/noise_static.sp runs .noise on the front end with each switch a resistor of its Ron and
+prints the integrated noise of each hold node, of its switch and of ΔVEB from 2 kHz to 10 GHz, each
+emitter's time constant and the amplitudes of the trnoise sources that stand for each part
+(benches/noise_sources.py writes them to benches/noise_sources.sp). benches/noise.sp runs the
+extracted front end under those sources for 202 periods of 3.7 µs and prints the RMS of 200 held
+values. benches/tg_noise_static.sp and benches/tg_noise.sp do the same for two TG samplers on the PNP
+pair. The design of the study and its figures are in doc/noise.rst.
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `static_noise_uv`, `static_hold1_uv`, `static_hold2_uv` | .noise of ΔVEB and of each hold node | µV |
+| `static_switch1_uv`, `static_switch2_uv` | the part of each switch resistor | µV |
+| `source_switch1_na`, `source_emitter1_na` (and 2) | trnoise amplitudes on each emitter | nA |
+| `source_step_ns`, `emitter1_tau_ns`, `emitter2_tau_ns` | the sources' step and each emitter's time constant | ns |
+| `dveb_noise_uv`, `hold1_noise_uv`, `hold2_noise_uv` | RMS of the held ΔVEB and of each node about its mean | µV |
+| `noise_samples` | number of held values | |
+
+The TG benches print the same figures with `tg_` in front of the noise figures. A sampled run is
+void when a held value is missing, a hold node does not track its emitter, or a source's current
+misses √(2/3) of its amplitude by more than 15 %. The self-tests (tests/benches/test_noise.py,
+tests/benches/test_tg_noise.py) hold stand-ins of ideal parts to kT/C, drive each channel alone,
+void failed and garbled runs, and check the committed sources against .noise on the schematic.
+
 ### Datasheet scripts
 
 doc/row_table.py turns signoff's spec/table.md into the RST table of doc/frontend.rst with the margin
@@ -507,6 +541,8 @@ Their tests are tests/datasheet/test_datasheet.py (`make datasheet-tests`).
 | ΔVEB swing of the linearity sweep, 0 to 100 °C | fe_sweep_dveb_0c, fe_sweep_dveb_100c | 1 % |
 | Ron of the TG sampler, largest over the bench's inputs, every point | tg_ron | 10 % |
 | DC and sampled ΔVEB of two TG samplers on the PNP pair, tt, ss and ff at 27 °C, 2.5 V | tg_dc_dveb, tg_dveb | 0.5 % |
+| Sampled ΔVEB noise of the front end at tt, 100 °C, 2.5 V | fe_static_noise, noise | 20 % (four standard deviations of a 200-sample RMS) |
+| Sampled ΔVEB noise of two TG samplers on the PNP pair, the same point | tg_static_noise, tg_sampled_noise | 20 % |
 
 Before it predicts, `magpie compare` draws the block's netlists from the sized description and refuses
 to go on when those in build/views/cells differ from them. With `--schematic` it runs each row's bench
