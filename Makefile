@@ -136,8 +136,8 @@ noise-repeat: views
 		signoff sim signoff/magpie.toml noise --corner tt --at temp=100 --at vdd=2.5 --at samples=$(NOISE_REPEAT_SAMPLES) \
 			--out build/noise_repeat/run$$run > build/noise_repeat_run$$run.txt 2>&1 & \
 	done; wait
-	python3 benches/noise_agree.py build/noise_repeat/run1/spec/noise/tt_temp_100.0_vdd_2.5/run.log \
-		build/noise_repeat/run2/spec/noise/tt_temp_100.0_vdd_2.5/run.log --least-samples $(NOISE_REPEAT_SAMPLES)
+	python3 benches/noise_agree.py build/noise_repeat/run1/spec/noise/*/run.log build/noise_repeat/run2/spec/noise/*/run.log \
+		--least-samples $(NOISE_REPEAT_SAMPLES)
 
 # Not part of CI: the linearity bench of the extracted front end at its nine points, for the notes.
 linearity-study: views

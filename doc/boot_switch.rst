@@ -251,7 +251,7 @@ pair changed one thing at a time, at four points. Signed error in mV:
 * Gating MC by G, as in the classic bootstrap, gives the same error. The level shifter on Y is
   therefore not needed for the sampled error, and removing it would also take the Y net's 13 fF off
   the boost. We have not made that change.
-* Hold capacitors of 5 x 4 plates rather than the plan's 2.5 pF take the worst point of the
+* Hold capacitors of 5 x 4 plates rather than the 2.5 pF of DR-1 take the worst point of the
   schematic from 0.086 mV (3 pF) to 0.055 mV. After extraction the pair reads about twice the
   schematic's error, so the hold capacitors are now 6 x 4 plates (5.97 pF typical). Bottom-plate
   sampling was not tried.

@@ -4,7 +4,8 @@ DC core: PNP array and bias mirror
 ``magpie_dveb_core`` is the DC part of the front end. It holds the PNP array and the 8:1 mirror of
 sky130_fd_pr__pfet_g5v0d10v5 fingers, which takes 1 µA from the IREF pin and feeds 8 µA into Q1 and
 1 µA into Q2. Q1 is one unit and Q2 is eight, so the current density ratio is 64 and the DC ΔVEB is
-n·VT·ln 64. The switches and capacitors of the sampled front end come in later cells.
+n·VT·ln 64. The switches and capacitors of the sampled front end are cells of their own
+(doc/boot_switch.rst, doc/frontend.rst).
 
 .. list-table::
    :header-rows: 1

@@ -117,10 +117,18 @@ record figures for the tool's predictions. The rows of the sub-cells are include
 
 .. include:: frontend_rows.rst
 
+Noise, Monte Carlo and crossings
+--------------------------------
+
+The sampled ΔVEB noise at tt, 100 °C and 2.5 V is 40.52 µV over 200 held values against the row's
+179 µV, and .noise on the static front end gives 37.54 µV (doc/noise.rst). Over 400 fixed seeds at
+tt, 27 °C and 2.5 V the σ of sampled ΔVEB is 0.4265 °C and every sample meets every row of the track
+bench (doc/monte_carlo.rst). Every row holds where the MOS corners meet the other passive corners
+(doc/crossings.rst). The table above came from an earlier run and holds no noise row.
+
 Not measured yet
 ----------------
 
-* The sampled noise row (stretch), 400 Monte Carlo samples and the crossings of the corners.
 * IREF away from 1 µA, the fs and sf corners, and the number of samples after power-up.
 * The hold_nodes_shorted_both fault inside signoff, because Magic's resistance extraction crashes on
   the patched block (signoff/pending). Its row is run on the patched schematic instead.

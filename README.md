@@ -105,7 +105,7 @@ The three buses run the full height of the cell, so each can also be reached at 
 | TOP | met4, top edge | top plates |
 | BOT | met3, bottom edge | bottom plate |
 
-Two capacitors placed side by side need 1.2 µm between their bottom plates (capm.2b, `mim::least_distance`). That rule never applies inside one capacitor, so cutting the capm.2a constant changes the drawn gap and fails DRC. The generator takes any unit size and any number of columns and rows, and the boost capacitor of the boot switch will use it too.
+Two capacitors placed side by side need 1.2 µm between their bottom plates (capm.2b, `mim::least_distance`). That rule never applies inside one capacitor, so cutting the capm.2a constant changes the drawn gap and fails DRC. The generator takes any unit size and any number of columns and rows, and the boost capacitor of the boot switch uses it too.
 
 `magpie size` reads the targets and the unit plate from the `[capacitors]` section and gives each capacitor the fewest units whose capacitance at the low MiM corner meets its target. The units must fill a near-square array, with at least as many columns as rows and at most twice as many. A hold capacitor under 320.9 fF is refused: that is 4kT/V_LSB² at 100 °C, with one degree of ΔVEB as the LSB, taken twice because the sampled ΔVEB is the difference of two hold nodes.
 
@@ -349,7 +349,7 @@ a 1 µA reference.
 | Static ΔVEB noise at tt, 100 °C, 2.5 V, each switch a resistor of its Ron, extracted cells | 37.54 µV | `signoff sim signoff/magpie.toml noise_static --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 (doc/noise.rst) |
 | Sampled ΔVEB noise, 200 samples, extracted front end | 40.52 µV (limit 179 µV), predicted 36.67 µV | `signoff sim signoff/magpie.toml noise --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 |
 | Static and sampled ΔVEB noise of two TG samplers on the PNP pair | 115.63 µV and 103.1 µV, predicted 113.0 µV | the benches tg_noise_static and tg_noise at the same point, 2026-12-23 |
-| Time to write the SPICE, GDS and LEF of the array, the mirror and the core | 11 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml; done)`, 0.212 s for 20 runs on this machine |
+| Time to write the SPICE, GDS and LEF of the front end's eight cells | 112 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml --out /tmp/vt; done)`, 2.234 s for 20 runs on one core of this machine, 2026-12-23 |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
 
