@@ -8,7 +8,7 @@ DESIGNS := frontend tg_sampler
 GUARDED_CELLS := magpie_pnp_array magpie_bias magpie_dveb_core magpie_boot_switch magpie_switch_pair magpie_frontend \
 	magpie_tg_sampler
 
-.PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests bench-tests \
+.PHONY: all gmid views commit-views signoff compare predict test cargo-test guard-rings guard-ring-tests lef-read lef-read-tests bench-tests \
 	mismatch-study pair-study track-study mc400 schematic-faults frontend-picture \
 	datasheet datasheet-tests linearity-study compare-tg-schematic crossings noise-sources noise-repeat
 
@@ -77,6 +77,13 @@ mismatch-study: views
 cargo-test: $(GMID)/manifest.txt
 	cargo test --release --locked
 
+# OpenROAD reads the committed abstracts after the kit's technology LEF, as a placer does.
+lef-read: views
+	$(PYTHON_EXE) checks/lef_read.py lef/*.lef
+
+lef-read-tests:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.lef.test_lef_read
+
 guard-ring-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.guard_rings.test_guard_rings
 
@@ -95,7 +102,7 @@ schematic-faults: views
 	tests/faults/schematic_fault.sh tests/faults/hold_nodes_shorted_both.patch fe_sample_error_typical tt 27 2.5
 
 # compare reads the figures of the signoff run, so it comes last
-test: gmid cargo-test guard-rings guard-ring-tests bench-tests datasheet-tests schematic-faults signoff
+test: gmid cargo-test guard-rings guard-ring-tests lef-read lef-read-tests bench-tests datasheet-tests schematic-faults signoff
 	$(MAKE) compare
 
 # Not part of CI: the switch pair after extraction at every corner, temperature and supply, for

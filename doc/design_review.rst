@@ -218,3 +218,36 @@ command's fault, spec-table and sim code, and showed the four faults below.
        but the views and ``make compare-tg-schematic`` use the committed description, so the fault's
        command fails on ``predict:tg_ron`` at tt, ss and ff, 27 °C, 2.5 V. Without the fault the
        prediction agrees there within 0.7 %.
+
+Review of the landed front end
+------------------------------
+
+A review of the front end after it landed raised six cases. Only the parts below are built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-6
+     - OpenROAD refuses every LEF that we write ("Lef parser has encountered an error ... at line 3,
+       on token ;"), because lef21 writes ``MACRO magpie_frontend ;``.
+     - Abstract unusable by a placer
+     - The MACRO line is written again without the semicolon, and each pin has its direction.
+     - ``make lef-read`` in every CI run reads all nine committed LEFs with OpenROAD after the kit's
+       technology LEF (checks/lef_read.py, tests/lef/test_lef_read.py), and
+       ``lef21_still_ends_the_macro_line_with_a_semicolon`` in src/views.rs fails once lef21 is
+       mended. Not built yet: placement and routing of the front end in a floorplan, and pins on
+       their layers' routing tracks.
+   * - RV-7
+     - The README said that the boost capacitor "will use" the MiM generator, doc/dveb_core.rst that
+       the switches "come in later cells", and the README's view-time row timed three of the eight
+       cells.
+     - Stale documents
+     - The lines were rewritten, and the view time measured again for all eight cells (112 ms per run).
+     - The README and doc/dveb_core.rst.
+

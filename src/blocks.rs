@@ -10,6 +10,8 @@ pub struct CellViews {
     pub spice: String,
     pub ground: Vec<&'static str>,
     pub power: Vec<&'static str>,
+    pub inputs: Vec<&'static str>,
+    pub outputs: Vec<&'static str>,
 }
 
 /// The cells of the front end, children before parents.
@@ -26,6 +28,8 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         spice: netlist::capacitor(sized).to_spice(source),
         ground: vec![],
         power: vec![],
+        inputs: vec![],
+        outputs: vec![],
     };
     let hold = capacitor(&sized.hold_cap);
     let emitter = capacitor(&sized.emitter_cap);
@@ -37,6 +41,8 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
         spice: netlist::frontend(&sized.block.name, dveb, &sized.pair).to_spice(source),
         ground: vec!["VSS"],
         power: vec!["VDD"],
+        inputs: vec!["CLK", "IREF"],
+        outputs: vec!["VH1", "VH2"],
     };
     vec![
         CellViews {
@@ -45,6 +51,8 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             spice: netlist::pnp_array(array).to_spice(source),
             ground: vec!["VSS"],
             power: vec![],
+            inputs: vec![],
+            outputs: vec![],
         },
         CellViews {
             name: mirror.cell.clone(),
@@ -52,6 +60,8 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             spice: netlist::bias(mirror).to_spice(source),
             ground: vec![],
             power: vec!["VDD"],
+            inputs: vec!["IREF"],
+            outputs: vec!["IO1", "IO2"],
         },
         CellViews {
             name: dveb.cell.clone(),
@@ -59,6 +69,8 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             spice: netlist::dveb_core(dveb, array, mirror).to_spice(source),
             ground: vec!["VSS"],
             power: vec!["VDD"],
+            inputs: vec!["IREF"],
+            outputs: vec!["E1", "E2"],
         },
         hold,
         emitter,
@@ -68,6 +80,8 @@ pub fn frontend(sized: &Sized, source: &str) -> Vec<CellViews> {
             spice: netlist::boot_switch(&sized.boot).to_spice(source),
             ground: vec!["VSS"],
             power: vec!["VDD"],
+            inputs: vec!["E", "CLK"],
+            outputs: vec!["VH"],
         },
         pair,
         whole,
@@ -82,6 +96,8 @@ pub fn tg_sampler(sized: &TgSized, source: &str) -> Vec<CellViews> {
         spice: netlist::tg::tg_sampler(sized).to_spice(source),
         ground: vec!["VSS"],
         power: vec!["VDD"],
+        inputs: vec!["CLK", "VIN"],
+        outputs: vec!["VH"],
     }]
 }
 
@@ -92,6 +108,8 @@ pub fn switch_pair(sized: &Sized, boot: &Library, hold: &Library, emitter: &Libr
         spice: netlist::switch_pair(&sized.pair, &sized.boot, &sized.hold_cap, &sized.emitter_cap).to_spice(source),
         ground: vec!["VSS"],
         power: vec!["VDD"],
+        inputs: vec!["E1", "E2", "CLK"],
+        outputs: vec!["VH1", "VH2"],
     }
 }
 

@@ -129,7 +129,8 @@ fn draw(sized_path: &Path, out: &Path) -> Result<()> {
     let mut written = Vec::new();
     for cell in cells {
         let gds = views::gds(&cell.library)?;
-        let lef = views::lef(&cell.library, &cell.ground, &cell.power, &source)?;
+        let roles = views::PinRoles { ground: &cell.ground, power: &cell.power, inputs: &cell.inputs, outputs: &cell.outputs };
+        let lef = views::lef(&cell.library, roles, &source)?;
         written.push((views::ViewPaths::new(out, &cell.name), cell.spice, gds, lef));
     }
     for (paths, spice, gds, lef) in &written {

@@ -375,6 +375,16 @@ The check prints one line per group and "guard ring missing" for a group without
 
 Its self-test cases are drawn at test time by tests/cases/guard_rings/make_cases.py, and `make guard-ring-tests` runs them together with the check on the built array, mirror and core.
 
+### LEF read by OpenROAD
+
+checks/lef_read.py reads every committed LEF with OpenROAD after the kit's technology LEF
+(sky130_fd_sc_hd__nom.tlef) and fails on any error or ODB warning of the reader and on a macro that the
+database does not hold afterwards (`make lef-read`). lef21 0.2.0 ends the MACRO line with a semicolon,
+which the LEF grammar does not have, so src/views.rs writes that line again without it, and a unit test
+fails once lef21 writes it right. CLK, IREF and VIN pins are INPUT, VH pins OUTPUT, VDD and VSS
+INOUT with USE POWER and GROUND. The self-test (tests/lef/test_lef_read.py) refuses the MACRO line with
+a semicolon, an END line of another macro, one bad file among good ones and missing files.
+
 ### DC bench of the PNP array
 
 benches/array_dc.sp drives `magpie_pnp_array` with ideal current sources, 8 µA into E1 and 1 µA into E2. One `dc temp` analysis steps the temperature from 0 to 100 °C in 25 °C steps, and a least-squares line is fitted to ΔVEB = V(E1) − V(E2).
