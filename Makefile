@@ -87,11 +87,19 @@ lef-read-tests:
 guard-ring-tests: views
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.guard_rings.test_guard_rings
 
+# The bench self-tests run in two halves at once, one ngspice each, to share the two cores of CI.
+BENCH_TESTS_A := tests.benches.test_track tests.benches.test_linearity tests.benches.test_tg_track \
+	tests.benches.test_tg_noise tests.faults.test_schematic_fault
+BENCH_TESTS_B := tests.benches.test_array_dc tests.benches.test_core_dc tests.benches.test_boot_track \
+	tests.benches.test_pair_track tests.benches.test_tg_pair tests.benches.test_noise
 bench-tests: views
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.benches.test_array_dc tests.benches.test_core_dc \
-		tests.benches.test_boot_track tests.benches.test_pair_track tests.benches.test_track \
-		tests.benches.test_linearity tests.benches.test_tg_track tests.benches.test_tg_pair tests.benches.test_noise \
-		tests.benches.test_tg_noise tests.faults.test_schematic_fault
+	rm -f build/bench_tests_a.status build/bench_tests_b.status
+	( PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v $(BENCH_TESTS_A) > build/bench_tests_a.log 2>&1; \
+		echo $$? > build/bench_tests_a.status ) & \
+	( PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v $(BENCH_TESTS_B) > build/bench_tests_b.log 2>&1; \
+		echo $$? > build/bench_tests_b.status ) & \
+	wait; cat build/bench_tests_a.log build/bench_tests_b.log; \
+	test "$$(cat build/bench_tests_a.status)" = 0 && test "$$(cat build/bench_tests_b.status)" = 0
 
 datasheet-tests:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON_EXE) -m unittest -v tests.datasheet.test_datasheet tests.mc400.test_mc400
