@@ -76,8 +76,8 @@ that will carry its test.
        steps of 75 ns sized by .noise on the static front end.
      - benches/noise.sp and the row noise, 200 samples in every CI run (40.52 µV in the first run,
        doc/noise.rst). ``make noise-repeat`` runs the bench twice with 900 samples and
-       benches/noise_agree.py holds the two within 10 %; both figures, the command and the date
-       stand in doc/noise.rst.
+       benches/noise_agree.py holds the two within 10 %. On 2026-12-23 they read 37.87 and 36.60 µV,
+       3.4 % apart (doc/noise.rst).
    * - DR-6
      - ``magpie views`` writing to the committed paths regenerates them before signoff, so a stale
        committed view never fails.

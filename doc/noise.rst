@@ -114,11 +114,22 @@ Results
      - 36.67 µV, −2.3 % against the static and −9.5 % against the sampled figure (tolerance 20 %)
      - ``magpie compare``
    * - Two runs of 900 samples
-     - REPEAT
-     - ``make noise-repeat``, 2026-12-23
+     - 37.87 and 36.60 µV, 3.4 % apart (tolerance 10 %), each −3.2 and +0.2 % from the prediction
+     - ``make noise-repeat``, 2026-12-23, 143 min for both at once on a loaded machine
 
 The sampled figure lies 8 % above the static one, 1.6 standard deviations of a 200-sample RMS (5 %),
-so the scatter alone can account for it.
+so the scatter alone can account for it. The two 900-sample runs, whose RMS scatters by 2.4 % each,
+average 37.24 µV, 0.8 % below the static figure.
+
+The two long runs were started with ``make noise-repeat`` from the bench that commit 1a83651 holds (its
+only later change is a comment), on the extracted cells at tt, 100 °C and 2.5 V with ``--at
+samples=900``. The target's last step was then a plain grep of the two figures, so the agreement was
+judged afterwards by running the step that the target now runs::
+
+    python3 benches/noise_agree.py build/noise_repeat/run1/spec/noise/*/run.log \
+        build/noise_repeat/run2/spec/noise/*/run.log --least-samples 900
+
+which printed ``dveb_noise_uv: 37.873 and 36.598, 3.4 % apart (tolerance 10 %): agree``.
 
 TG sampler
 ----------

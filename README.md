@@ -348,6 +348,7 @@ a 1 µA reference.
 | Rows at the MOS and passive crossings (tt, ss and ff against other resistor and MiM corners) | all met, least margin Ron 460.7 Ω at ss with low resistors and high MiM capacitance, 100 °C, 2.5 V | `make crossings`, 2026-12-23 (doc/crossings.rst) |
 | Static ΔVEB noise at tt, 100 °C, 2.5 V, each switch a resistor of its Ron, extracted cells | 37.54 µV | `signoff sim signoff/magpie.toml noise_static --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 (doc/noise.rst) |
 | Sampled ΔVEB noise, 200 samples, extracted front end | 40.52 µV (limit 179 µV), predicted 36.67 µV | `signoff sim signoff/magpie.toml noise --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 |
+| Two runs of the noise bench with 900 samples each | 37.87 and 36.60 µV, 3.4 % apart (tolerance 10 %) | `make noise-repeat`, 2026-12-23 (doc/noise.rst) |
 | Static and sampled ΔVEB noise of two TG samplers on the PNP pair | 115.63 µV and 103.1 µV, predicted 113.0 µV | the benches tg_noise_static and tg_noise at the same point, 2026-12-23 |
 | Time to write the SPICE, GDS and LEF of the front end's eight cells | 112 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml --out /tmp/vt; done)`, 2.234 s for 20 runs on one core of this machine, 2026-12-23 |
 
