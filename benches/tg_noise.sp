@@ -4,7 +4,10 @@ magpie_tg_sampler noise bench, sampled dVEB of two samplers on the PNP pair unde
 
 * The track covers eight time constants of the slower emitter (22 ns at tt, 100 C with the extracted PNP
 * pair), so the samples are independent. Two periods settle the start before the first sample.
-.param period=0.4u track=0.3u samples=200 settle=2
+* The sampled figure has read 4 to 11 % below the static one, and so below the prediction, so the run takes
+* 800 samples, whose RMS scatters by 2.5 %, to keep the 20 % tolerance of the comparison four standard
+* deviations away.
+.param period=0.4u track=0.3u samples=800 settle=2
 .csparam period={period}
 .csparam track={track}
 .csparam samples={samples}

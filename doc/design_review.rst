@@ -142,7 +142,7 @@ it when it was raised.
        the predicted DC ΔVEB and sampled ΔVEB to them, which agree after extraction within 0.18 and
        0.36 % (on the schematic the sampled ΔVEB misses by 0.67 to 1.11 %, doc/tg_sampler.rst). The noise of
        the pair is held by the stretch rows tg_static_noise (.noise with each gate a resistor of its
-       Ron, benches/tg_noise_static.sp) and tg_sampled_noise (200 sampled values under trnoise sources,
+       Ron, benches/tg_noise_static.sp) and tg_sampled_noise (800 sampled values under trnoise sources,
        benches/tg_noise.sp) at tt, 100 °C, 2.5 V, and ``magpie compare`` holds the predicted noise to
        both within 20 % (113.0 µV against 115.6 and 103.1 µV, doc/noise.rst).
 

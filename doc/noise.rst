@@ -139,8 +139,10 @@ The TG pair of the tg_pair bench, two ``magpie_tg_sampler`` on the PNP array wit
 gate by a resistor of its Ron at its emitter (269 and 242 Ω, read from the extracted tg_track bench at
 tt, 100 °C, 2.5 V between its inputs of 0.4 and 0.65 V) and places the sampler's two MiM plates on each
 hold node. Without an emitter capacitor the emitters settle in 2.9 and 21.5 ns, so the sources step by
-4 ns and benches/tg_noise.sp runs a period of 0.4 µs with a track of 0.3 µs. One sampled run takes
-about 85 s on one core, so both TG figures are stretch rows of every CI run (tg_static_noise and
+4 ns and benches/tg_noise.sp runs a period of 0.4 µs with a track of 0.3 µs. Its sampled figure reads
+below the static one (see below), so it takes 800 samples instead of 200, which keep the 20 %
+tolerance of the prediction more than four standard deviations away. One run of 800 takes about
+4.5 minutes on one core, so both TG figures are stretch rows of every CI run (tg_static_noise and
 tg_sampled_noise).
 
 .. list-table::
@@ -157,16 +159,20 @@ tg_sampled_noise).
      - benches/noise_sources.py on that log, benches/tg_noise_sources.sp
    * - Sampled ΔVEB noise, 200 samples, extracted sampler and PNP array
      - 103.1 µV (VH1 76.75, VH2 73.11 µV)
-     - ``signoff sim signoff/magpie.toml tg_noise --corner tt --at temp=100 --at vdd=2.5``, 2026-12-23, 82 s
+     - ``signoff sim signoff/magpie.toml tg_noise --corner tt --at temp=100 --at vdd=2.5``, 2026-12-23, 82 s,
+       when the bench took 200 samples
+   * - Sampled ΔVEB noise, 800 samples
+     - 106.82 µV (VH1 78.16, VH2 74.03 µV)
+     - the same with ``--at samples=800``, 2026-12-23, 4 min 28 s
    * - Static check, schematic
      - 118.35 against 114.86 µV over 40 µs (1.7 % scatter)
      - ``StaticCheck`` in tests/benches/test_tg_noise.py
    * - Predicted sampled ΔVEB noise
-     - 113.0 µV, −2.3 % against the static and +9.6 % against the sampled figure (tolerance 20 %)
+     - 113.0 µV, −2.3 % against the static and +5.8 % against the 800-sample figure (tolerance 20 %)
      - ``magpie compare``
 
-An earlier sampled run of the same sources, before the bench checked its sources, read 111.0 µV. Both
-sampled runs lie below the static figure, by 4 and 11 %. We did not look into this further. One
+An earlier sampled run of the same sources, before the bench checked its sources, read 111.0 µV. All
+three sampled runs lie below the static figure, by 4, 11 and 8 %. We did not look into this further. One
 likely part is the sampler's own junction capacitance, which the static deck leaves out and which
 weighs more beside 0.5 pF of hold capacitance than in the front end. The TG sampler's ΔVEB noise is three times the
 front end's, because its hold capacitor is a twelfth of the front end's 6 pF.

@@ -16,7 +16,7 @@ FIGURES = ("tg_noise_uv", "tg_hold1_noise_uv", "tg_hold2_noise_uv", "noise_sampl
 STATIC_FIGURES = ("tg_static_noise_uv", "tg_static_hold1_uv", "tg_static_hold2_uv", "tg_static_switch1_uv", "tg_static_switch2_uv",
                   "source_switch1_na", "source_emitter1_na", "source_switch2_na", "source_emitter2_na", "source_step_ns",
                   "emitter1_tau_ns", "emitter2_tau_ns")
-TIMING = ".param period=0.4u track=0.3u samples=200 settle=2"
+TIMING = ".param period=0.4u track=0.3u samples=800 settle=2"
 INCLUDE = ".include tg_noise_sources.sp"
 BAND = (1e4, 1e11)  # Hz, the static bench's
 
@@ -101,6 +101,7 @@ class StaticCheck(test_noise.SourcesAgainstNoise, bench.BenchCase):
     sources, static_bench = SOURCES, STATIC_BENCH
 
     def static(self):
+        assert test_tg_pair.PNP_ARRAY.is_file(), f"run make views first: no {test_tg_pair.PNP_ARRAY}"
         return static_deck(f'.include "{test_tg_pair.PNP_ARRAY}"')
 
     def test_sources_give_the_noise(self):

@@ -349,7 +349,7 @@ a 1 µA reference.
 | Static ΔVEB noise at tt, 100 °C, 2.5 V, each switch a resistor of its Ron, extracted cells | 37.54 µV | `signoff sim signoff/magpie.toml noise_static --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 (doc/noise.rst) |
 | Sampled ΔVEB noise, 200 samples, extracted front end | 40.52 µV (limit 179 µV), predicted 36.67 µV | `signoff sim signoff/magpie.toml noise --corner tt --at temp=100 --at vdd=2.5`, 2026-12-23 |
 | Two runs of the noise bench with 900 samples each | 37.87 and 36.60 µV, 3.4 % apart (tolerance 10 %) | `make noise-repeat`, 2026-12-23 (doc/noise.rst) |
-| Static and sampled ΔVEB noise of two TG samplers on the PNP pair | 115.63 µV and 103.1 µV, predicted 113.0 µV | the benches tg_noise_static and tg_noise at the same point, 2026-12-23 |
+| Static and sampled ΔVEB noise of two TG samplers on the PNP pair | 115.63 µV and 106.82 µV (800 samples), predicted 113.0 µV | the benches tg_noise_static and tg_noise at the same point, 2026-12-23 |
 | Time to write the SPICE, GDS and LEF of the front end's eight cells | 112 ms per run | `time (for i in $(seq 20); do target/release/magpie views designs/frontend.sized.toml --out /tmp/vt; done)`, 2.234 s for 20 runs on one core of this machine, 2026-12-23 |
 
 The swing is only compared with the paper. Nothing in the tool is fitted to it.
@@ -511,7 +511,7 @@ emitter's time constant and the amplitudes of the trnoise sources that stand for
 (benches/noise_sources.py writes them to benches/noise_sources.sp). benches/noise.sp runs the
 extracted front end under those sources for 202 periods of 3.7 µs and prints the RMS of 200 held
 values. benches/tg_noise_static.sp and benches/tg_noise.sp do the same for two TG samplers on the PNP
-pair. The design of the study and its figures are in doc/noise.rst.
+pair, the sampled bench with 800 held values. The design of the study and its figures are in doc/noise.rst.
 
 | Figure | Meaning | Unit |
 |---|---|---|
