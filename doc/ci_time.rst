@@ -89,6 +89,20 @@ empty ``HOME`` and so a fresh cargo registry.
        tg_track run takes 0.32 s and one tg_pair run 0.88 s on one core (``ngspice -b run.sp`` in
        signoff's run folders of ss, 100 °C, 2.5 V and tt, 27 °C, 2.5 V), so the TG adds little to spec,
        and the rest of its growth over the run at 2fda11d is the other benches' run-to-run spread
+   * - 2026-12-23
+     - 09c7b48
+     - more than 60 min, not finished
+     - not measured
+     - the same, and the noise study: the noise benches' 56 self-tests, OpenROAD reading the nine
+       LEFs (5 tests), the bench self-tests in two halves at once (272 and 450 s, against about 606 s
+       in one process in an earlier run of this session), and in spec the noise row (one extracted
+       run of 200 samples), the static noise rows of both blocks and the TG noise row of 800 samples.
+       The run started at 22:27 on an otherwise idle machine. Signoff began spec at about 22:47, and
+       only at 23:12, 45 minutes in, did it start the noise run, because the locked configuration lists
+       the noise row after the track and linearity rows and signoff runs them in that order. Linearity
+       runs took about 2.5 minutes each against 57 to 117 s before. The session ended before the run
+       did, so no verdict and no total were recorded, and the 60-minute bound is not shown for this
+       commit.
 
 One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
@@ -112,3 +126,13 @@ The runs at 2fda11d and 68a65ee were made the same way, each in a new clone besi
 with a new empty ``HOME``, while the other cores of the machine were idle.
 
 The tables take 91 s of the second run on two cores and about 380 MB in build/gmid.
+
+The noise study makes CI too long. One extracted noise run of 200 samples took 37 min 16 s on one core
+of a loaded machine (``signoff sim``, 2026-12-23) and about 15 minutes is expected on an idle core, and
+it starts late in spec. Two earlier clean-clone runs of this session were stopped: the one at 1a83651,
+with other runs on the remaining cores, was still in spec after 75 minutes, and the one at a4e85bd was
+stopped in spec so that 09c7b48 could run alone. CI is also past the 50 minutes under which the TG
+sampler's sampled noise row may stay in CI, so that row must move to a make target outside CI, and the
+front end's noise bench must be shortened (its period, its trnoise step or its number of clock edges)
+before the issue of the noise study is closed.
+
