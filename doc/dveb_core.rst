@@ -164,5 +164,5 @@ conductance. The mismatch is the sum of the three parts above.
      - +16 %, −12 %
      - 25 %
 
-The tolerance of the sigma is ours. The plan states none, and 25 % is 2.2 standard deviations of a
+The tolerance of the sigma is ours, since the specification gives none, and 25 % is 2.2 standard deviations of a
 sigma taken from 40 samples. Every figure agrees, so no ``predict:core_`` row stands on signoff/pending.

@@ -1,17 +1,16 @@
 use anyhow::Result;
 
+use super::tg::hold_capacitance;
 use super::{finger_point, mim_corner, CoreCurrents};
 use crate::description::tg::TgSized;
 use crate::description::Sized;
 use crate::gmid::{PnpTable, Tables};
 use crate::kit;
-use crate::physics::{emitter_noise_power, junction_capacitance, kelvin, mirror_noise_power, rss, switch_noise_power, thermal_voltage};
+use crate::physics::{emitter_noise_power, junction_capacitance, kelvin, mirror_noise_power, switch_noise_power, thermal_voltage};
 
 /// Noise power of one hold node in V², part by part, at the end of track.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct NodeNoise {
-    pub emitter_capacitance: f64, // F, all that the emitter node holds beside the hold capacitor
-    pub hold_capacitance: f64,    // F
     pub switch: f64,
     pub pnp: f64,
     pub mirror: f64,
@@ -25,7 +24,7 @@ impl NodeNoise {
 
 /// Sampled ΔVEB noise in V of two independent hold nodes.
 pub fn dveb_noise(nodes: (NodeNoise, NodeNoise)) -> f64 {
-    rss(&[nodes.0.power().sqrt(), nodes.1.power().sqrt()])
+    (nodes.0.power() + nodes.1.power()).sqrt()
 }
 
 /// Emitter capacitance of `units` equal PNP units, each at emitter current `unit_current`: the forward-biased
@@ -45,8 +44,6 @@ fn node(celsius: f64, ideality: f64, emitter: f64, hold: f64, mirror_gm_over_id:
     let temperature = kelvin(celsius);
     let total = emitter + hold;
     NodeNoise {
-        emitter_capacitance: emitter,
-        hold_capacitance: hold,
         switch: switch_noise_power(temperature, emitter, hold),
         pnp: emitter_noise_power(temperature, ideality, total),
         mirror: mirror_noise_power(temperature, mirror_gm_over_id, ideality, total),
@@ -77,7 +74,7 @@ pub fn tg_nodes(sized: &TgSized, tables: &Tables, corner: &str, celsius: f64) ->
     let (q1_unit, q2_unit) = pair.unit_currents();
     let pnp = tables.pnp(corner, celsius)?;
     let ideality = pnp.fit(q2_unit, q1_unit)?.ideality;
-    let hold = sized.hold_cap.array().capacitance(mim_corner(corner));
+    let hold = hold_capacitance(&sized.hold_cap, mim_corner(corner));
     let q1 = pnp_capacitance(pnp, pair.q1_units as usize, q1_unit, celsius, ideality)?;
     let q2 = pnp_capacitance(pnp, pair.q2_units as usize, q2_unit, celsius, ideality)?;
     Ok((node(celsius, ideality, q1, hold, 0.0), node(celsius, ideality, q2, hold, 0.0)))
@@ -98,7 +95,7 @@ mod tests {
         assert!((found.power() / (kt / 8e-12) - 1.0).abs() < 1e-12);
 
         // 21.7 uV on one node and 0 on the other give 21.7 uV, in either order
-        let quiet = NodeNoise { emitter_capacitance: 1e-12, hold_capacitance: 1e-12, switch: 0.0, pnp: 0.0, mirror: 0.0 };
+        let quiet = NodeNoise { switch: 0.0, pnp: 0.0, mirror: 0.0 };
         let loud = NodeNoise { switch: 21.7e-6f64.powi(2), ..quiet };
         assert!((dveb_noise((loud, quiet)) - 21.7e-6).abs() < 1e-15);
         assert!((dveb_noise((quiet, loud)) - 21.7e-6).abs() < 1e-15);
