@@ -223,6 +223,7 @@ Review of the landed front end
 ------------------------------
 
 A review of the front end after it landed raised six cases. Only the parts below are built so far.
+The last row is a later finding.
 
 .. list-table::
    :header-rows: 1
@@ -250,4 +251,10 @@ A review of the front end after it landed raised six cases. Only the parts below
      - Stale documents
      - The lines were rewritten, and the view time measured again for all eight cells (112 ms per run).
      - The README and doc/dveb_core.rst.
+   * - Datasheet
+     - After power-up the first two samples can fail sample_error, and so can a sample whose track
+       sees VDD ripple or a step between 3.6 and 2.5 V.
+     - Incomplete datasheet
+     - Conditions of use stated.
+     - doc/frontend.rst, Operation and Ports.
 

@@ -49,7 +49,9 @@ Ports
      - Description
    * - VDD
      - supply
-     - 2.5 to 3.6 V, 3.3 V nominal
+     - 2.5 to 3.6 V, 3.3 V nominal. The rows hold on a DC supply. Ripple on VDD during a track, or a
+       change between 3.6 and 2.5 V within one, fails sample_error for the samples that it touches,
+       and more so with capacitance from IREF to VSS.
    * - VSS
      - supply
      - ground, the PNP collectors and bases, every capacitor's bottom plate
@@ -74,8 +76,7 @@ sequence has settled at every corner. The static current is 10 µA from the bias
 branch, and the clock logic adds 0.4 to 1.1 µA at 100 kS/s.
 
 The benches start the hold nodes near their final value, and every figure below is taken from the
-second sample. How many samples the block needs after power-up, with the hold nodes far from their
-emitters, is not measured yet.
+second sample. After power-up the first two samples can fail sample_error and must be discarded.
 
 Layout
 ------
@@ -129,6 +130,6 @@ bench (doc/monte_carlo.rst). Every row holds where the MOS corners meet the othe
 Not measured yet
 ----------------
 
-* IREF away from 1 µA, the fs and sf corners, and the number of samples after power-up.
+* IREF away from 1 µA, and the fs and sf corners.
 * The hold_nodes_shorted_both fault inside signoff, because Magic's resistance extraction crashes on
   the patched block (signoff/pending). Its row is run on the patched schematic instead.
