@@ -103,6 +103,15 @@ empty ``HOME`` and so a fresh cargo registry.
        runs took about 2.5 minutes each against 57 to 117 s before. The session ended before the run
        did, so no verdict and no total were recorded, and the 60-minute bound is not shown for this
        commit.
+   * - 2026-12-24
+     - ce329f0
+     - 106 min 26 s
+     - 11814 s user, 171 s system
+     - the same as at 09c7b48, with the locked specification now listing the noise row first, so
+       signoff started the noise run as spec began (42 min 43 s on one core) and ran the other rows on
+       its second worker. The bench self-tests took 301 and 504 s in their two halves, spec 4366 s and
+       the nine planted faults 733 s. SIGNOFF OPEN, exit 0, on an otherwise idle machine: over the
+       60-minute bound and the 45-minute budget
 
 One converged track run on the extracted front end (12.4 µs of transient, 10 ns maximum step,
 9569 wiring resistors) takes 15.5 s on one core of this machine, about 8 s of it loading the kit
